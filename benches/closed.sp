@@ -1,0 +1,42 @@
+Weyra closed loop, gain of 100
+.include $ROOT/spice/weyra.spice
+
+.param vdd=1.8 vicm=0.1
+.param half=312.5n ton=1m toff=3.4m
+
+* supply, bias, control
+Vdd vdd 0 {vdd}
+Ibias ibias 0 1u
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {half-2n} {2*half})
+Rclk clk_src clk 1k
+Vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
+Rrst rst_src rst_n 1k
+Vrr rr_src 0 pwl(0 {vdd} {toff-0.4m} {vdd} {toff-0.4m+2n} 0)
+Rrr rr_src rr_en 1k
+
+* input through the source resistance, gain network in res_high_po
+Vref ref 0 {vicm}
+Vsig sig ref sin(5m 1m 1k)
+Rsource sig inp 1k
+XRf out inn 0 sky130_fd_pr__res_high_po_0p35 L=496.56 mult=1 m=1
+XRg inn ref 0 sky130_fd_pr__res_high_po_0p35 L=4.054 mult=1 m=1
+Cload out 0 10p
+
+Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
+
+.options reltol=1e-4
+.save v(inp) v(inn) v(out) v(ref) i(vdd)
+.save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.xrrn.gc_p) v(xdut.xcore.xrrn.gc_n)
+.control
+tran 10n 5.4m 0 100n
+let vdiff = v(inp)-v(inn)
+let vout = v(out)-v(ref)
+let n1d = v(xdut.xcore.n1_p)-v(xdut.xcore.n1_n)
+let n1cm = (v(xdut.xcore.n1_p)+v(xdut.xcore.n1_n))/2
+let gccm = (v(xdut.xcore.xrrn.gc_p)+v(xdut.xcore.xrrn.gc_n))/2
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata closed.dat vdiff vout n1d n1cm gccm idd
+.endc
+.end

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each note records a failure met while the amplifier was brought up at the
+typical corner, its cause and the fix. Figures come from the named runs.
+
+Nodes a ring while Cs is away
+-----------------------------
+
+During the integrate gap (h 0 to 2) Cs is disconnected from nodes a, whose
+capacitance falls from about 7 pF of common mode to about 60 fF. The
+common-mode loop of weyra_gm1 was fast enough for the first case and rang
+in the second, and nodes a swung by 0.1 to 0.17 V every frame. The charge
+came back when Cs returned and set a 15.7 uVpp floor with no mismatch
+(closed loop from ideal pulse sources, 3 ms at tt).
+
+Fix: the load gates are sampled on a 0.5 pF hold capacitor and the switch
+opens while integrate is low, so the load current is frozen during the gap.
+A dummy switch takes back the charge of the hold switch, which alone moved
+the load current by about 25 nA and lifted nodes a by 0.2 V per gap.
+weyra_gm1 therefore takes integrate in place of rr_en.
+
+Bottom plates return with the wrong charge
+------------------------------------------
+
+During the shuffle the bottom plates of Cs are held at vsh (0.35 V), while
+the b nodes sit near vcm. When Cs returned, the 140 fF bottom-plate
+parasitic took about 13 fC from each n1 node, and the loop answered with a
+2 to 3 uV spike after every frame start.
+
+Fix: a restore phase, integrate and shuffle both low (h 0 and h 2), puts
+the bottom plates back on vcm through their own switches, so the charge
+comes from the bias block and not from n1. weyra_rrn takes vcm for this.
+The floor with no mismatch fell from 13.7 to 3.6 uVpp, and to 0.8 uVpp in
+the final design (``signoff sim signoff/weyra.toml closed --corner tt``).
+
+Open-loop bench latched
+-----------------------
+
+The open-loop bench first closed its loop at DC through 1 GOhm. Leakage of
+a few pA at the input pins dropped 7.5 mV across it, which the open-loop
+gain drove to the rail. The bench now closes the loop through 1 MOhm with
+a 1 F capacitor at the inverting input, which keeps the loop open above
+1 uHz.
+
+Fold mirror offset and pole
+---------------------------
+
+With a 4/4 um lvt mirror in the fold, the offset after the output chopper
+(n1_uv) was 5 to 7 mV over the six samples at tt and the input offset 7 to
+10 uV. A 4/20 um mirror halved it but put the mirror pole near the
+unity-gain frequency, and the phase margin fell to 36 degrees. The mirror is
+now 2/8 um and Cm1 grew to 20 pF.
+
+Noise above the limit
+---------------------
+
+The first noise run gave 64 nV/rtHz at 50 kHz. The gm1 loads (32 nV each,
+half of it flicker) and the fold sinks (25 nV each) dominated, because the
+gain from the input to n1 is only about 8 at the chopping frequency, so
+second-stage noise reaches the input almost undivided. The loads went to
+L = 20 um at lower W/L, the fold sinks to L = 16 um, the gm2 tail to 2 uA
+and the gm1 tail to 7 uA. The estimate is now 34 nV/rtHz at tt.
+
+Mirror ratios off by the narrow-width effect
+--------------------------------------------
+
+The 56 um gm1 tail gave 4.6 uA instead of 7 uA from a 4 um reference, and
+the 0.42 um common-mode diode mirrored the loads at far more than its
+nominal ratio, so nodes a sat 180 mV below vcm. PMOS current sources now
+use 4 um fingers, as their reference does. Loads in 0.42 um fingers stopped
+the operating point from converging, so the diode width was set instead
+(0.6 um) to put nodes a on vcm.
+
+n1 common mode after reset
+--------------------------
+
+While clear holds n1 on vcm the loop cannot act, and the output rests near
+a rail. When clear ends, the output moves to its level, Cm1 couples that
+step into n1_n and the loop copies it to n1_p, so the n1 common mode lands
+up to 100 mV from vcm and the refresh takes milliseconds to bring it back.
+At tt this costs nothing measurable. It is open and listed, with the
+corners, in signoff/pending.
+
+Rejection short of 40 dB
+------------------------
+
+With mismatch the ripple with reduction on is 0.7 to 14 uVpp at tt against
+12 to 330 uVpp with it off, so rejection is 18 to 28 dB. The residue is a
+set of glitches at the chopper edges, 200 to 300 ns long, whose size
+follows the sample. They are not removed by the correction loop, which only
+sees what is static at nodes a. This row is open and listed in
+signoff/pending.

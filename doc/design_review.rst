@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed twice before transistor work, by reviewers who had
+only the requirements and the plan. The table keeps each finding that held
+for the plan, the fix, and the run that covers it. Results are from the
+schematic at the typical corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - R1
+     - A 5 uV floor with reduction on leaves the sample with the largest
+       loop-off ripple (about 1.6 sigma) at 35 dB, and a sample with almost
+       no offset tends to 0 dB whatever the circuit does.
+     - breaks rejection
+     - Floor budget of 1.5 uV, itemised. The closed bench prints
+       ripple_off_uvpp beside rejection_db.
+     - closed at tt: floor 0.78 uVpp with no mismatch. Over six samples the
+       largest loop-off ripple is 326 uVpp (sample 4) with 13.2 uVpp on,
+       27.8 dB. Open, in signoff/pending.
+   * - R2
+     - The output chopper swaps the chopped-side capacitance between n1_p
+       and n1_n, so the first-stage gain after chopping was 150 to 1350 and
+       the offset after the chopper reached the input at 16 uV sigma.
+     - breaks offset
+     - Cascoded gm1 and loads, C_ch of 0.25 pF or less, n1-referred offset
+       of 2.5 mV or less at 3 sigma.
+     - closed at tt over six samples: n1_uv within 1.0 mV, offset_uv 0.14
+       to 1.17 uV, so n1_uv / offset_uv is about 900. The run with 2 mV in
+       series with a gm2 gate is not made yet and is listed.
+   * - R3
+     - With the kit's thresholds a standard gm_c pair at vcm of 0.3 V has no
+       headroom at ss_cold, and its correction tops out near 60 nA.
+     - breaks ripple and rejection at ss_cold
+     - vcm near 0.5 V, gm1 pfet_01v8 with lvt cascodes, gm2 and gm_c in
+       pfet_01v8_lvt, gm_c gates at vsh.
+     - Operating points at tt are in doc/design_notes.rst. The sweep of the
+       Cs voltage at ss_cold and ff_hot is not run yet and is listed.
+   * - R4
+     - Chop dead times of 625 ns leave the gm1 gates floating on their
+       switch charge, worth 4 to 9 uV of offset.
+     - costs offset
+     - Each chopper driver latches the rising edges of chop1 and chop2 and
+       makes its own break-before-make, so each phase lasts exactly 32 h.
+     - Built in weyra_gm1 and weyra_rrn. The gate-difference transient with
+       1 kOhm and 5 kOhm sources is not run yet and is listed.
+   * - R5
+     - In reset, n1 and the gm_c gates had no DC path, and n1 started near
+       mid-supply, where the gm2 pair is off at ss_cold.
+     - breaks closed at ss_cold
+     - Reset holds chop1 high, and clear clamps n1 to vcm and the gm_c gates
+       to vsh during reset and two frames after.
+     - closed at tt prints n1_cm_mv and gc_cm_mv when its window opens:
+       416 to 603 mV and 294 to 479 mV over six samples, not within 10 mV
+       of vcm and vsh (see the second review, case 2). Open.
+   * - R6
+     - The correction gain per frame double-counted a factor of two, which
+       asked for 33 pF and doubled C_ch.
+     - costs area and first-stage gain
+     - Cs of 22 pF each.
+     - Cs is 22 pF. The rrn bench with a current step is not made yet and
+       is listed.
+   * - R7
+     - The noise budget held thermal terms at tt only. Short fold sinks and
+       85 C push it past the limit.
+     - can break noise
+     - Loads of L 10 um or more, fold sinks 8 um or more, contributions by
+       device.
+     - noise at tt: 33.9 nV/rtHz, largest the gm1 loads (15.0 each) and the
+       gm1 pair (14.5 each). Loads are 20 um and fold sinks 16 um long.
+   * - R8
+     - Offset and floor lie below ngspice's default tolerances, and tighter
+       tolerances may break the CI budget.
+     - costs CI time, voids figures
+     - The closed bench fixes its solver options (reltol 1e-4) and is timed
+       before CI is sized.
+     - See the reltol comparison in the README.
+   * - S1
+     - A seed listed as a tool case whenever its loop-off ripple is below
+       100 times the floor excuses exactly the seeds that miss 40 dB, the
+       specification's own sample included.
+     - hides a binding miss
+     - The sample with the largest loop-off ripple at each corner is never
+       listed as a tool case. Another may be, only with loop-off ripple
+       below 150 uV and ripple on at most 1.5 uV.
+     - No seed is listed as a tool case. The rejection row stands unmet.
+   * - S2
+     - An output step couples through Cm1 into n1_n and shifts the common
+       mode of n1 and Cs, which can starve gm_c at ff_hot for milliseconds.
+     - breaks ripple after a step
+     - A common-mode control of n1 that settles within a few frames.
+     - Seen at start-up (n1_cm_mv above). Not fixed, listed.
+   * - S3
+     - No closed run is assigned the extracted core, so the offset row could
+       pass on the schematic alone.
+     - hides a binding miss
+     - closed.offset_uv is taken with the extracted weyra_gm1 and weyra_rrn.
+     - The core is not drawn yet. The offset row is listed as pending until
+       it is, and its schematic figure is printed beside it.

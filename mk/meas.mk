@@ -1,0 +1,6 @@
+TCLSH ?= tclsh
+
+.PHONY: test-meas
+test-meas:
+	$(TCLSH) tests/all.tcl
+

@@ -1,0 +1,183 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+# ripple reduction is on over 1-3 ms and off over 3-5 ms. the output ripple is locked to
+# the 40 us frame and starts every frame at 0, so its step between the windows leaves
+# both averages untouched.
+proc closed_data {name args} {
+    set options [dict merge {
+        offset -7.5e-6 gain 100.0 amp 1e-3 ripple_on 2e-3 ripple_off 0.4
+        n1 12.5e-6 idd 35e-6 stop 5e-3 drop {} frame 40e-6
+    } $args]
+    dict with options {}
+    set w [expr {2 * acos(-1) * 1e3}]
+    set names [lsearch -all -inline -not -exact {time vdiff vout n1d n1cm gccm idd} $drop]
+    set rows {}
+    foreach t [support::grid $stop $frame] {
+        set phase [expr {$t / $frame}]
+        set ripple [expr {$t < 3e-3 - 1e-12 ? $ripple_on : $ripple_off}]
+        set tone [expr {sin($w * $t)}]
+        set value(time) $t
+        set value(vdiff) [expr {$offset + $amp / $gain * $tone + 5e-6 * [support::wave $phase]}]
+        set value(vout) [expr {5e-3 + $gain * $amp * $tone + $ripple * [support::ripple $phase]}]
+        set value(n1d) [expr {$n1 + 3e-6 * [support::wave $phase]}]
+        set value(n1cm) [expr {0.6 + 10.0 * $t}]
+        set value(gccm) [expr {0.9 - 20.0 * $t}]
+        set value(idd) [expr {$idd + 4e-6 * [support::wave $phase]}]
+        lappend rows [lmap n $names {set value($n)}]
+    }
+    return [support::write_table $name $names $rows]
+}
+
+set reference [closed_data reference.dat]
+set expected {
+    offset_uv       {7.5 0.01}
+    ripple_uvpp     {20.0 0.02}
+    ripple_off_uvpp {4000.0 1.0}
+    rejection_db    {46.0206 0.005}
+    gain_db         {40.0 0.005}
+    supply_ua       {35.0 0.005}
+    n1_uv           {12.5 0.005}
+    n1_cm_mv        {610.0 0.001}
+    gc_cm_mv        {880.0 0.001}
+}
+
+test closed-1 {known figures} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3]] $expected
+} -result {}
+
+test closed-2 {exactly the nine figures, nothing else} -body {
+    lsort [dict keys [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3]]]
+} -result {gain_db gc_cm_mv n1_cm_mv n1_uv offset_uv rejection_db ripple_off_uvpp ripple_uvpp supply_ua}
+
+test closed-3 {windows swapped} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 3e-3 --off 1e-3]] {
+        ripple_uvpp     {4000.0 1.0}
+        ripple_off_uvpp {20.0 0.02}
+        rejection_db    {-46.0206 0.005}
+        n1_cm_mv        {630.0 0.001}
+        gc_cm_mv        {840.0 0.001}
+    }
+} -result {}
+
+test closed-4 {gain of 50 in the circuit} -body {
+    set path [closed_data half.dat gain 50.0]
+    support::check [support::figures [support::run closed.tcl --data $path --on 1e-3 --off 3e-3]] {
+        gain_db     {33.9794 0.005}
+        ripple_uvpp {20.0 0.02}
+    }
+} -result {}
+
+test closed-5 {nominal gain of 50 doubles the input-referred ripple} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 --gain 50]] {
+        ripple_uvpp     {40.0 0.04}
+        ripple_off_uvpp {8000.0 2.0}
+        gain_db         {40.0 0.005}
+    }
+} -result {}
+
+test closed-6 {amplitude option} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 --amp 2e-3]] {
+        gain_db {33.9794 0.005}
+    }
+} -result {}
+
+test closed-7 {offset sign: magnitude for offset, signed for n1} -body {
+    set path [closed_data positive.dat offset 7.5e-6 n1 -12.5e-6]
+    support::check [support::figures [support::run closed.tcl --data $path --on 1e-3 --off 3e-3]] {
+        offset_uv {7.5 0.01}
+        n1_uv     {-12.5 0.005}
+    }
+} -result {}
+
+test closed-8 {shorter window of one tone period} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 2e-3 --off 3e-3 --window 1e-3]] {
+        gain_db     {40.0 0.005}
+        ripple_uvpp {20.0 0.02}
+        n1_uv       {12.5 0.005}
+        supply_ua   {35.0 0.005}
+    }
+} -result {}
+
+test closed-9 {off-window past the end of the data} -body {
+    support::failure [support::run closed.tcl --data $reference --on 1e-3 --off 4e-3] {*off-window*outside the data*}
+} -result ok
+
+test closed-10 {on-window before the data} -body {
+    support::failure [support::run closed.tcl --data $reference --on -1e-4 --off 3e-3] {*on-window*outside the data*}
+} -result ok
+
+test closed-11 {window not a whole number of frames} -body {
+    support::failure [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 --window 1.99e-3] {*window / frame*not a whole number*}
+} -result ok
+
+test closed-12 {window not a whole number of tone periods} -body {
+    support::failure [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 --tone 1.1e3] {*tone periods*not a whole number*}
+} -result ok
+
+test closed-13 {missing file} -body {
+    support::failure [support::run closed.tcl --data [support::path absent.dat] --on 1e-3 --off 3e-3] {*absent.dat: no such file*}
+} -result ok
+
+test closed-14 {missing column} -body {
+    set path [closed_data nogccm.dat drop gccm stop 1e-3]
+    support::failure [support::run closed.tcl --data $path --on 0 --off 0 --window 0.4e-3] {*no column 'gccm'*}
+} -result ok
+
+test closed-15 {garbled field} -body {
+    set path [support::write_text garbled.dat " time vdiff vout n1d n1cm gccm idd\n 0 0 0 0 0 0 0\n 1e-6 0 0 0 x 0 0\n"]
+    support::failure [support::run closed.tcl --data $path --on 0 --off 0 --window 1e-6 --frame 1e-6 --tone 1e6] {*line 3: non-numeric field 'x'*}
+} -result ok
+
+test closed-16 {row of the wrong length} -body {
+    set path [support::write_text ragged.dat " time vdiff vout n1d n1cm gccm idd\n 0 0 0 0 0 0 0\n 1e-6 0 0 0 0 0\n"]
+    support::failure [support::run closed.tcl --data $path --on 0 --off 0 --window 1e-6 --frame 1e-6 --tone 1e6] {*line 3: 6 field(s), header has 7*}
+} -result ok
+
+test closed-17 {no ripple to compare} -body {
+    set path [closed_data flat.dat ripple_on 0.0 amp 0.0]
+    support::failure [support::run closed.tcl --data $path --on 1e-3 --off 3e-3] {*ripple with reduction on is zero*}
+} -result ok
+
+test closed-18 {required window start} -body {
+    support::failure [support::run closed.tcl --data $reference --on 1e-3] {*--off is required*}
+} -result ok
+
+test closed-19 {data path relative to the run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $support::scratch
+} -body {
+    support::check [support::figures [support::run closed.tcl --data reference.dat --on 1e-3 --off 3e-3]] {
+        offset_uv {7.5 0.01}
+    }
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {}
+
+# full-size run, well under 30 s
+test closed-20 {full-size file on uneven steps} -body {
+    set channel [open [support::path large.dat] w]
+    puts $channel " time vdiff vout n1d n1cm gccm idd"
+    set t 0.0
+    set w [expr {2 * acos(-1) * 1e3}]
+    for {set k 0} {$k < 300000} {incr k} {
+        set tone [expr {sin($w * $t)}]
+        puts $channel [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e" $t \
+            [expr {-3e-6 + 1e-5 * $tone}] [expr {0.1 * $tone}] 1e-6 0.6 0.9 3e-5]
+        set t [expr {$t + 2e-8 * (1.0 + 0.5 * sin($k * 0.37))}]
+    }
+    close $channel
+    set start [clock milliseconds]
+    set figures [support::figures [support::run closed.tcl --data [support::path large.dat] --on 1e-3 --off 3.5e-3]]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    list [expr {$seconds < 15.0 ? "fast" : "slow $seconds s"}] [support::check $figures {
+        offset_uv {3.0 0.01}
+        gain_db   {40.0 0.005}
+        supply_ua {30.0 0.001}
+    }]
+} -result {fast {}}
+
+support::cleanup
+cleanupTests

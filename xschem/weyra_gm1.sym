@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+L 4 80 0 100 0 {}
+T {vdd} 75 -4 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout sim_pinnumber=1}
+L 4 80 20 100 20 {}
+T {vss} 75 16 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout sim_pinnumber=2}
+L 4 80 40 100 40 {}
+T {inp} 75 36 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=inp dir=out sim_pinnumber=3}
+L 4 80 60 100 60 {}
+T {inn} 75 56 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=inn dir=out sim_pinnumber=4}
+L 4 80 80 100 80 {}
+T {a_p} 75 76 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=a_p dir=inout sim_pinnumber=5}
+L 4 80 100 100 100 {}
+T {a_n} 75 96 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=a_n dir=inout sim_pinnumber=6}
+L 4 -100 0 -80 0 {}
+T {chop1} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=chop1 dir=in sim_pinnumber=7}
+L 4 -100 20 -80 20 {}
+T {chop2} -75 16 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=chop2 dir=in sim_pinnumber=8}
+L 4 -100 40 -80 40 {}
+T {integrate} -75 36 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=integrate dir=in sim_pinnumber=9}
+L 4 -100 60 -80 60 {}
+T {vbp} -75 56 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vbp dir=in sim_pinnumber=10}
+L 4 -100 80 -80 80 {}
+T {vcp} -75 76 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcp dir=in sim_pinnumber=11}
+L 4 -100 100 -80 100 {}
+T {vcn} -75 96 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vcn dir=in sim_pinnumber=12}
+L 4 -100 120 -80 120 {}
+T {vcm} -75 116 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vcm dir=in sim_pinnumber=13}
+T {@symname} -80 -50 0 0 0.3 0.3 {}
+T {@name} -80 145 0 0 0.2 0.2 {}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+L 4 80 0 100 0 {}
+T {vdd} 75 -4 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout sim_pinnumber=1}
+L 4 80 20 100 20 {}
+T {vss} 75 16 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout sim_pinnumber=2}
+L 4 -100 0 -80 0 {}
+T {inp} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in sim_pinnumber=3}
+L 4 -100 20 -80 20 {}
+T {inn} -75 16 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=inn dir=in sim_pinnumber=4}
+L 4 80 40 100 40 {}
+T {f_p} 75 36 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=f_p dir=inout sim_pinnumber=5}
+L 4 80 60 100 60 {}
+T {f_n} 75 56 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=f_n dir=inout sim_pinnumber=6}
+L 4 -100 40 -80 40 {}
+T {vbp} -75 36 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbp dir=in sim_pinnumber=7}
+T {@symname} -80 -50 0 0 0.3 0.3 {}
+T {@name} -80 85 0 0 0.2 0.2 {}
