@@ -3,18 +3,7 @@ Weyra input noise, choppers held, gain of 100
 
 .param vdd=1.8 vicm=0.1 state=1
 
-* supply, bias, held control
-Vdd vdd 0 {vdd}
-Ibias ibias 0 1u
-Vchop1 chop1_src 0 {vdd*state}
-Rchop1 chop1_src chop1 1k
-Vchop2 chop2_src 0 {vdd*(1-state)}
-Rchop2 chop2_src chop2 1k
-Vint int_src 0 {vdd}
-Rint int_src integrate 1k
-Rshuffle shuffle 0 1k
-Rclear clear 0 1k
-Rrr rr_en 0 1k
+.include held.spice
 
 * input through the source resistance, gain network in res_high_po
 Vref ref 0 {vicm}

@@ -1,20 +1,9 @@
-Weyra open loop, choppers held, loop closed at dc only
+Weyra open loop and headroom, choppers held, loop closed at dc only
 .include $ROOT/spice/weyra_core.spice
 
 .param vdd=1.8 vicm=0.1 state=1
 
-* supply, bias, held control
-Vdd vdd 0 {vdd}
-Ibias ibias 0 1u
-Vchop1 chop1_src 0 {vdd*state}
-Rchop1 chop1_src chop1 1k
-Vchop2 chop2_src 0 {vdd*(1-state)}
-Rchop2 chop2_src chop2 1k
-Vint int_src 0 {vdd}
-Rint int_src integrate 1k
-Rshuffle shuffle 0 1k
-Rclear clear 0 1k
-Rrr rr_en 0 1k
+.include held.spice
 
 * input and the gain network as load, inn held for ac
 Vref ref 0 {vicm}
@@ -29,6 +18,32 @@ Cload out 0 10p
 Xdut vdd 0 inp inn out ibias chop1 chop2 integrate shuffle clear rr_en weyra_core
 
 .control
+
+* headroom of every tail, mirror and cascode
+op
+let gm1_tail_vsd = v(vdd)-v(xdut.xgm1.tail)
+let gm1_pair_vsd = v(xdut.xgm1.tail)-max(v(xdut.xgm1.d_p),v(xdut.xgm1.d_n))
+let gm1_cascode_vsd = min(v(xdut.xgm1.d_p)-v(xdut.a_p),v(xdut.xgm1.d_n)-v(xdut.a_n))
+let gm1_load_cascode_vds = min(v(xdut.a_p)-v(xdut.xgm1.s_p),v(xdut.a_n)-v(xdut.xgm1.s_n))
+let gm1_load_vds = min(v(xdut.xgm1.s_p),v(xdut.xgm1.s_n))
+let gm1_cmfb_tail_vsd = v(vdd)-v(xdut.xgm1.ct)
+let gmc_tail_vsd = v(vdd)-v(xdut.xrrn.ctail)
+let gmc_pair_vsd = v(xdut.xrrn.ctail)-max(v(xdut.a_p),v(xdut.a_n))
+let gm2_tail_vsd = v(vdd)-v(xdut.xgm2.tail)
+let gm2_pair_vsd = v(xdut.xgm2.tail)-max(v(xdut.f_p),v(xdut.f_n))
+let gm2_sink_vds = min(v(xdut.f_p),v(xdut.f_n))
+let gm2_cascode_vds = min(v(xdut.x)-v(xdut.f_p),v(xdut.xgm2.y)-v(xdut.f_n))
+let gm2_mirror_vsd = v(vdd)-v(xdut.x)
+let gmff_tail_vsd = v(vdd)-v(xdut.xgmff.tail)
+let gmff_pair_vsd = v(xdut.xgmff.tail)-max(v(xdut.f_p),v(xdut.f_n))
+let out_source_vsd = v(vdd)-v(out)
+let out_sink_vds = v(out)
+let nodes_a_mv = 1000*(v(xdut.a_p)+v(xdut.a_n))/2
+let vcm_mv = 1000*v(xdut.vcm)
+print gm1_tail_vsd gm1_pair_vsd gm1_cascode_vsd gm1_load_cascode_vds gm1_load_vds gm1_cmfb_tail_vsd
+print gmc_tail_vsd gmc_pair_vsd gm2_tail_vsd gm2_pair_vsd gm2_sink_vds gm2_cascode_vds gm2_mirror_vsd
+print gmff_tail_vsd gmff_pair_vsd out_source_vsd out_sink_vds nodes_a_mv vcm_mv
+
 set wr_singlescale
 set wr_vecnames
 foreach state 1 0

@@ -31,8 +31,8 @@ parasitic took about 13 fC from each n1 node, and the loop answered with a
 Fix: a restore phase, integrate and shuffle both low (h 0 and h 2), puts
 the bottom plates back on vcm through their own switches, so the charge
 comes from the bias block and not from n1. weyra_rrn takes vcm for this.
-The floor with no mismatch fell from 13.7 to 3.6 uVpp, and to 0.8 uVpp in
-the final design (``signoff sim signoff/weyra.toml closed --corner tt``).
+The floor with no mismatch fell from 13.7 to 3.6 uVpp, and to 0.67 uVpp in
+the present design at tt (``signoff run signoff/weyra.toml``).
 
 Open-loop bench latched
 -----------------------
@@ -71,6 +71,34 @@ nominal ratio, so nodes a sat 180 mV below vcm. PMOS current sources now
 use 4 um fingers, as their reference does. Loads in 0.42 um fingers stopped
 the operating point from converging, so the diode width was set instead
 (0.6 um) to put nodes a on vcm.
+
+Phase margin at ff_hot
+----------------------
+
+The first sign-off run over the corners gave 27 degrees of phase margin at
+ff_hot with the crossing pushed to 1 MHz, against 65 degrees at tt. The
+loop gain flattened between 0.5 and 1 MHz, which points at the inner Miller
+loop of the 10 uA output stage. A larger Cm2 helped ff_hot but cost margin
+at tt. The output stage now runs at 15 uA (W = 15 um), and the margin is
+73, 74 and 71 degrees at tt, ss_cold and ff_hot (openloop bench).
+
+Hand runs disagreed with sign-off
+---------------------------------
+
+Block runs made outside signoff used ngspice's default compatibility mode,
+while sign-off runs with ``ngbehavior=hsa``. The same netlists then gave
+bias currents about 10% higher under sign-off (gm1 tail 6.9 against
+6.3 uA) and a unity-gain frequency of 682 kHz against 586 kHz. Block runs
+now use the start-up file that signoff writes.
+
+Start-up at ss_cold
+-------------------
+
+The start-up bench ramps the supply from 0 V, so its operating point is
+solved with every device off. At ss_cold and -40 C this point does not
+converge (gmin and source stepping fail, also with a 1 TOhm shunt on every
+node and with uic). At tt and ff_hot the output settles in 240 and 280 us.
+The row is listed with this reason.
 
 n1 common mode after reset
 --------------------------

@@ -22,9 +22,10 @@ schematic at the typical corner unless the row says otherwise.
      - breaks rejection
      - Floor budget of 1.5 uV, itemised. The closed bench prints
        ripple_off_uvpp beside rejection_db.
-     - closed at tt: floor 0.78 uVpp with no mismatch. Over six samples the
-       largest loop-off ripple is 326 uVpp (sample 4) with 13.2 uVpp on,
-       27.8 dB. Open, in signoff/pending.
+     - closed (``signoff run signoff/weyra.toml``): floor 0.67 uVpp at tt
+       with no mismatch. The sample with the largest loop-off ripple gives
+       28.8 dB at tt (323 uVpp off, 11.7 on), 49.1 dB at ss_cold and 26.6 dB
+       at ff_hot. Open, in signoff/pending.
    * - R2
      - The output chopper swaps the chopped-side capacitance between n1_p
        and n1_n, so the first-stage gain after chopping was 150 to 1350 and
@@ -33,16 +34,23 @@ schematic at the typical corner unless the row says otherwise.
      - Cascoded gm1 and loads, C_ch of 0.25 pF or less, n1-referred offset
        of 2.5 mV or less at 3 sigma.
      - closed at tt over six samples: n1_uv within 1.0 mV, offset_uv 0.14
-       to 1.17 uV, so n1_uv / offset_uv is about 900. The run with 2 mV in
-       series with a gm2 gate is not made yet and is listed.
+       to 1.17 uV. A test copy with 2 mV in series with the n1_p gate of
+       gm2, run with the 10 uA output stage of that time, moved n1_uv by 2.00 mV and offset_uv by 2.11 uV, so the chopped
+       first-stage gain is 949 (59.5 dB). The same copy raised the ripple
+       with reduction on from 0.78 to 14.6 uVpp (see R1).
    * - R3
      - With the kit's thresholds a standard gm_c pair at vcm of 0.3 V has no
        headroom at ss_cold, and its correction tops out near 60 nA.
      - breaks ripple and rejection at ss_cold
      - vcm near 0.5 V, gm1 pfet_01v8 with lvt cascodes, gm2 and gm_c in
        pfet_01v8_lvt, gm_c gates at vsh.
-     - Operating points at tt are in doc/design_notes.rst. The sweep of the
-       Cs voltage at ss_cold and ff_hot is not run yet and is listed.
+     - openloop prints the headroom of every tail, mirror and cascode
+       (``signoff sim signoff/weyra.toml openloop``). At tt the smallest
+       are 0.21 V across the gm1 lvt cascodes and 0.22 V across the load and
+       fold cascodes. At ss_cold the gm_c tail keeps only 0.15 V and the gm2
+       tail 0.29 V. At ff_hot nodes a sit at 619 mV against a vcm of 433 mV,
+       which leaves the gm1 cascodes 0.09 V, out of saturation. Open, listed
+       with the corners; the sweep of the Cs voltage is not run yet.
    * - R4
      - Chop dead times of 625 ns leave the gm1 gates floating on their
        switch charge, worth 4 to 9 uV of offset.
@@ -58,15 +66,18 @@ schematic at the typical corner unless the row says otherwise.
      - Reset holds chop1 high, and clear clamps n1 to vcm and the gm_c gates
        to vsh during reset and two frames after.
      - closed at tt prints n1_cm_mv and gc_cm_mv when its window opens:
-       416 to 603 mV and 294 to 479 mV over six samples, not within 10 mV
+       416 to 604 mV and 293 to 479 mV over six samples, not within 10 mV
        of vcm and vsh (see the second review, case 2). Open.
    * - R6
      - The correction gain per frame double-counted a factor of two, which
        asked for 33 pF and doubled C_ch.
      - costs area and first-stage gain
      - Cs of 22 pF each.
-     - Cs is 22 pF. The rrn bench with a current step is not made yet and
-       is listed.
+     - A test copy of the closed bench at tt (10 uA output stage) with a 2 mV step in series with
+       a gm1 gate (about 140 nA at nodes a) moved the gm_c gate difference
+       to -187 mV within one frame, then overshot by 2.6 mV and by -1.0 mV,
+       so the correction gain per frame is about 1.6, above the planned 1.1
+       to 1.5 and inside the stable range below 2. gm_c is 0.75 uS.
    * - R7
      - The noise budget held thermal terms at tt only. Short fold sinks and
        85 C push it past the limit.
@@ -74,14 +85,20 @@ schematic at the typical corner unless the row says otherwise.
      - Loads of L 10 um or more, fold sinks 8 um or more, contributions by
        device.
      - noise at tt: 33.9 nV/rtHz, largest the gm1 loads (15.0 each) and the
-       gm1 pair (14.5 each). Loads are 20 um and fold sinks 16 um long.
+       gm1 pair (14.5 each); 27.9 at ss_cold and 38.5 at ff_hot. Loads are
+       20 um and fold sinks 16 um long.
    * - R8
      - Offset and floor lie below ngspice's default tolerances, and tighter
        tolerances may break the CI budget.
      - costs CI time, voids figures
      - The closed bench fixes its solver options (reltol 1e-4) and is timed
        before CI is sized.
-     - See the reltol comparison in the README.
+     - closed at tt with no mismatch: reltol 1e-3, 1e-4 and 5e-5 gave
+       offset 0.121, 0.118 and 0.117 uV and ripple 0.750, 0.783 and 0.790
+       uVpp, so halving reltol from 1e-4 moves both by 1% or less. One run
+       takes about 400 CPU seconds at 1e-3 and 1e-4 and 470 at 5e-5. These runs used the 10 uA output stage of that
+       time. A whole sign-off run took 29 minutes on 8 cores, which sets the CI time;
+       the 2-core case is listed.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the

@@ -11,9 +11,23 @@ Weyra is a microwatt chopper-stabilized amplifier for SKY130 with AC-coupled rip
 
 ## Results
 
-Release 0.1: the whole amplifier at transistor level, from the schematics, at the typical corner. Every figure is from the schematic (no block is drawn yet) and from the run named beside it: `signoff run signoff/weyra.toml` at tt, with six mismatch samples where the row has them.
+Release 0.1 is the whole amplifier at transistor level, working at the typical corner. All figures below are from one run of `signoff run signoff/weyra.toml` on the schematics (no block is drawn yet). Rows with samples use six fixed-seed mismatch samples. The tt column is the typical corner; the last column covers tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
 
-RESULTS_TABLE
+| row | limit | tt | tt, ss_cold, ff_hot | status |
+|---|---|---|---|---|
+| input offset (offset_uv) | 15 uV or less | 0.14 to 1.17 uV | 0.14 to 2.94 uV | met on the schematic; the extracted core is not drawn yet |
+| ripple, input-referred (ripple_uvpp) | 60 uVpp or less | 0.62 to 12.5 uVpp | 0.62 to 20.8 uVpp | met |
+| ripple rejection (rejection_db) | 40 dB or more | 19.1 to 28.8 dB | 6.9 to 49.1 dB | missed, listed |
+| rejection on the sample with the largest loop-off ripple | 40 dB or more | 28.8 dB (323 uVpp off) | 26.6 to 49.1 dB | missed at tt and ff_hot |
+| noise at 50 kHz, estimate from .noise (noise_nv) | 50 nV/rtHz or less | 33.9 nV/rtHz | 27.9 to 38.5 nV/rtHz | met |
+| open-loop DC gain (dc_gain_db) | 100 dB or more | 137.3 dB | 137.1 to 137.3 dB | met |
+| unity-gain frequency with 10 pF (ugf_khz) | 300 kHz or more | 556 kHz | 556 to 594 kHz | met |
+| phase margin with 10 pF (pm_deg) | 55 degrees or more | 73.4 degrees | 70.7 to 73.6 degrees | met |
+| supply current (supply_ua) | 60 uA or less | 29.7 uA | | met |
+| closed-loop gain at 1 kHz (gain_db) | 39.5 to 40.1 dB | 39.80 dB | 39.80 to 39.82 dB at vicm 0 and 0.2 V | met |
+| start-up (settle_us) | 1000 us or less | 240 us | 280 us at ff_hot; ss_cold not measured | listed |
+| model against transistors on rejection | 3 dB or less | | | not built, listed |
+| sequencer bench, slack and routing | | | | not built, listed |
 
 Figures that miss, rows that are not built yet (the corners, the drawn core, the model, the sequencer bench and flow) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
@@ -42,7 +56,7 @@ make check    # every test and sign-off, then the pending list
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/weyra.limits.toml on the project's own benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Icarus Verilog, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl, rsync) and stops with a message when a tool is missing.
+The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Icarus Verilog, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl) and stops with a message when a tool is missing.
 
 ## Layout of the repository
 
@@ -51,7 +65,7 @@ The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim
 | xschem/ | leaf cells: weyra_bias, weyra_gm1, weyra_rrn, weyra_gm2, weyra_gmff, weyra_out |
 | spice/ | weyra_core.spice (the analog blocks wired) and weyra.spice (core and sequencer) |
 | rtl/ | weyra_seq.sv, the sequencer |
-| benches/ | ngspice decks: closed, openloop, noise, startup, headroom |
+| benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup |
 | meas/ | Tcl measurement scripts, tested by tests/*.test |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | tests/faults/ | planted faults, applied by signoff to a copy |
