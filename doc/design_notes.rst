@@ -107,15 +107,30 @@ While clear holds n1 on vcm the loop cannot act, and the output rests near
 a rail. When clear ends, the output moves to its level, Cm1 couples that
 step into n1_n and the loop copies it to n1_p, so the n1 common mode lands
 up to 100 mV from vcm and the refresh takes milliseconds to bring it back.
-At tt this costs nothing measurable. It is open and listed, with the
-corners, in signoff/pending.
+The wrong common mode also sets the residue that limits rejection (next
+note). It is open and listed in signoff/pending.
 
 Rejection short of 40 dB
 ------------------------
 
-With mismatch the ripple with reduction on is 0.7 to 14 uVpp at tt against
-12 to 330 uVpp with it off, so rejection is 18 to 28 dB. The residue is a
-set of glitches at the chopper edges, 200 to 300 ns long, whose size
-follows the sample. They are not removed by the correction loop, which only
-sees what is static at nodes a. This row is open and listed in
-signoff/pending.
+With mismatch the ripple with reduction on is 0.6 to 12.5 uVpp at tt
+against 12 to 323 uVpp with it off, so rejection is 19 to 29 dB. The residue
+sits at the frame start, where Cs returns, and not at the other chopper
+edges. A test copy with 2 mV in series with a gm2 gate raised it from 0.78
+to 14.6 uVpp while the ripple with reduction off stayed at 0.9 uVpp, and in
+that copy the n1 common mode sat 110 mV above vcm.
+
+The cause is the restore phase acting on a wrong n1 common mode. The
+bottom plates are put back on vcm before Cs returns, so each frame the
+140 fF bottom-plate parasitics exchange 140 fF times the difference between
+the n1 common mode and vcm (about 14 fC) with n1. n1_n is the Miller node
+and n1_p is not, so this common-mode charge reaches the output as a step
+of q / Cm1, about 7 uV at the input, which the loop then removes. The n1
+common mode is off because of the output step after clear (see the note
+above), and the sign and size of that step follow the offset after the
+output chopper, which explains why the residue follows n1_uv. A diagnostic
+run outside sign-off (ideal pulse sequencer, 1 ms window, 2 mV at the gm2
+gate) restored the bottom plates to an ideal copy of the n1 common mode
+instead of vcm, and the ripple fell from 5.4 to 1.4 uVpp. A common-mode
+control of n1 that settles within a few frames should therefore remove both
+faults. This row is open and listed in signoff/pending.

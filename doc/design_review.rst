@@ -97,7 +97,8 @@ schematic at the typical corner unless the row says otherwise.
        offset 0.121, 0.118 and 0.117 uV and ripple 0.750, 0.783 and 0.790
        uVpp, so halving reltol from 1e-4 moves both by 1% or less. One run
        takes about 400 CPU seconds at 1e-3 and 1e-4 and 470 at 5e-5. These runs used the 10 uA output stage of that
-       time. A whole sign-off run took 29 minutes on 8 cores, which sets the CI time;
+       time. A whole ``make check`` on a clean clone took 28 min 47 s on 8 cores
+       (176 CPU minutes), which sets the CI time;
        the 2-core case is listed.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below

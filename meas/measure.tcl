@@ -162,13 +162,15 @@ proc measure::inside {x from to {what span}} {
     }
 }
 
-proc measure::interpolate {x y at} {
+# the two points either side of at, as x0 x1 y0 y1
+proc measure::bracket {x y at} {
     measure::inside $x $at $at "point"
     set i [measure::locate $x $at]
-    set x0 [lindex $x $i]
-    set x1 [lindex $x $i+1]
-    set y0 [lindex $y $i]
-    set y1 [lindex $y $i+1]
+    return [list [lindex $x $i] [lindex $x $i+1] [lindex $y $i] [lindex $y $i+1]]
+}
+
+proc measure::interpolate {x y at} {
+    lassign [measure::bracket $x $y $at] x0 x1 y0 y1
     if {$x1 == $x0} {
         return [expr {double($y1)}]
     }
@@ -182,12 +184,7 @@ proc measure::interpolate_log {x y at {loglog 0}} {
     if {$at <= 0} {
         error "log interpolation at $at, which is not positive"
     }
-    measure::inside $x $at $at "point"
-    set i [measure::locate $x $at]
-    set x0 [lindex $x $i]
-    set x1 [lindex $x $i+1]
-    set y0 [lindex $y $i]
-    set y1 [lindex $y $i+1]
+    lassign [measure::bracket $x $y $at] x0 x1 y0 y1
     if {$x0 <= 0} {
         error "log interpolation over a non-positive abscissa $x0"
     }

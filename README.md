@@ -31,6 +31,15 @@ Release 0.1 is the whole amplifier at transistor level, working at the typical c
 
 Figures that miss, rows that are not built yet (the corners, the drawn core, the model, the sequencer bench and flow) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
+## Commands
+
+```
+make          # netlists, sequencer, and the closed-loop bench at typical
+make check    # every test and sign-off, then the pending list
+```
+
+`make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
+
 ## Pins
 
 | pin | direction | function |
@@ -42,15 +51,6 @@ Figures that miss, rows that are not built yet (the corners, the drawn core, the
 | clk | input | 1.6 MHz master clock |
 | rst_n | input | active-low reset, released after the supply is up |
 | rr_en | input | ripple reduction enable, static |
-
-## Commands
-
-```
-make          # netlists, sequencer, and the closed-loop bench at typical
-make check    # every test and sign-off, then the pending list
-```
-
-`make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
 
 ## Tools
 
