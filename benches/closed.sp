@@ -2,7 +2,7 @@ Weyra closed loop, gain of 100
 .include $ROOT/spice/weyra.spice
 
 .param vdd=1.8 vicm=0.1
-.param half=312.5n ton=1m toff=3.4m
+.param half=312.5n toff=3.4m
 
 * supply, bias, control
 Vdd vdd 0 {vdd}
