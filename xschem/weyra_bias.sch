@@ -315,7 +315,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 680 640 0 0 {name=M14
 W=0.42
-L=20
+L=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

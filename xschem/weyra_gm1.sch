@@ -15,7 +15,7 @@ T {lvt cascode keeps the pair saturated at vicm 0} 1640 1690 0 0 0.25 0.25 {laye
 T {load cascodes} 280 2010 0 0 0.25 0.25 {layer=8}
 T {long loads for flicker, strong inversion for low gm} 960 2010 0 0 0.25 0.25 {layer=8}
 T {common-mode sense, 0.5 uA} 1640 2010 0 0 0.25 0.25 {layer=8}
-T {sized so that nodes a sit at vcm} 1640 2330 0 0 0.25 0.25 {layer=8}
+T {unit of the loads, one fourteenth of their current} 1640 2330 0 0 0.25 0.25 {layer=8}
 T {hold drive} -60 2650 0 0 0.25 0.25 {layer=8}
 T {holds the load gates while Cs is away, the loop has no pole to spare then} 1300 2650 0 0 0.25 0.25 {layer=8}
 T {dummy takes back the hold switch charge} 1640 2650 0 0 0.25 0.25 {layer=8}
@@ -209,11 +209,11 @@ N 1040 2270 1040 2290 {lab=cmfb}
 N 1000 2240 980 2240 {lab=vcm}
 N 1040 2210 1040 2190 {lab=ct}
 N 1040 2240 1160 2240 {lab=ct}
-N 1380 2210 1380 2190 {lab=sense}
+N 1380 2210 1380 2190 {lab=sense_d}
 N 1340 2240 1320 2240 {lab=sense}
 N 1380 2270 1380 2290 {lab=vss}
 N 1380 2240 1500 2240 {lab=vss}
-N 1720 2210 1720 2190 {lab=cmfb}
+N 1720 2210 1720 2190 {lab=cmfb_d}
 N 1680 2240 1660 2240 {lab=cmfb}
 N 1720 2270 1720 2290 {lab=vss}
 N 1720 2240 1840 2240 {lab=vss}
@@ -251,6 +251,14 @@ N 1020 2850 1020 2830 {lab=a_p}
 N 1020 2910 1020 2930 {lab=vss}
 N 1360 2850 1360 2830 {lab=a_n}
 N 1360 2910 1360 2930 {lab=vss}
+N 2060 2210 2060 2190 {lab=sense}
+N 2020 2240 2000 2240 {lab=vcn}
+N 2060 2270 2060 2290 {lab=sense_d}
+N 2060 2240 2180 2240 {lab=vss}
+N 2400 2210 2400 2190 {lab=cmfb}
+N 2360 2240 2340 2240 {lab=vcn}
+N 2400 2270 2400 2290 {lab=cmfb_d}
+N 2400 2240 2520 2240 {lab=vss}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=inp sim_pinnumber=3}
@@ -777,10 +785,10 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 680 1600 0 0 {name=M33
-W=56
+W=4
 L=4
-nf=14
-mult=1
+nf=1
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -888,11 +896,11 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 1920 0 0 {name=M40
-W=5.88
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1920 0 0 {name=M40
+W=0.6
 L=20
 nf=1
-mult=1
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -902,13 +910,13 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1920 0 0 {name=M41
-W=5.88
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1920 0 0 {name=M41
+W=0.6
 L=20
 nf=1
-mult=1
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -918,7 +926,7 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1920 0 0 {name=M42
 W=4
@@ -937,8 +945,8 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=M43
-W=2
-L=2
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -953,8 +961,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2240 0 0 {name=M44
-W=2
-L=2
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -969,8 +977,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 2240 0 0 {name=M45
-W=2
-L=2
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -985,8 +993,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2240 0 0 {name=M46
-W=2
-L=2
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1000,7 +1008,7 @@ sb=0
 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 2240 0 0 {name=M47
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 2240 0 0 {name=M47
 W=0.6
 L=20
 nf=1
@@ -1014,9 +1022,9 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2240 0 0 {name=M48
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2240 0 0 {name=M48
 W=0.6
 L=20
 nf=1
@@ -1030,7 +1038,7 @@ nrs="'0.29 / W'"
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2560 0 0 {name=M49
 W=1
@@ -1330,11 +1338,11 @@ C {devices/lab_pin.sym} 1040 2290 0 1 {name=l181 lab=cmfb}
 C {devices/lab_pin.sym} 980 2240 0 0 {name=l182 lab=vcm}
 C {devices/lab_pin.sym} 1040 2190 0 1 {name=l183 lab=ct}
 C {devices/lab_pin.sym} 1160 2240 0 1 {name=l184 lab=ct}
-C {devices/lab_pin.sym} 1380 2190 0 1 {name=l185 lab=sense}
+C {devices/lab_pin.sym} 1380 2190 0 1 {name=l185 lab=sense_d}
 C {devices/lab_pin.sym} 1320 2240 0 0 {name=l186 lab=sense}
 C {devices/lab_pin.sym} 1380 2290 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 1500 2240 0 1 {name=l188 lab=vss}
-C {devices/lab_pin.sym} 1720 2190 0 1 {name=l189 lab=cmfb}
+C {devices/lab_pin.sym} 1720 2190 0 1 {name=l189 lab=cmfb_d}
 C {devices/lab_pin.sym} 1660 2240 0 0 {name=l190 lab=cmfb}
 C {devices/lab_pin.sym} 1720 2290 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1840 2240 0 1 {name=l192 lab=vss}
@@ -1372,3 +1380,44 @@ C {devices/lab_pin.sym} 1020 2830 0 1 {name=l223 lab=a_p}
 C {devices/lab_pin.sym} 1020 2930 0 1 {name=l224 lab=vss}
 C {devices/lab_pin.sym} 1360 2830 0 1 {name=l225 lab=a_n}
 C {devices/lab_pin.sym} 1360 2930 0 1 {name=l226 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 2240 0 0 {name=M55
+W=0.42
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2060 2190 0 1 {name=l227 lab=sense}
+C {devices/lab_pin.sym} 2000 2240 0 0 {name=l228 lab=vcn}
+C {devices/lab_pin.sym} 2060 2290 0 1 {name=l229 lab=sense_d}
+C {devices/lab_pin.sym} 2180 2240 0 1 {name=l230 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 2240 0 0 {name=M56
+W=0.42
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2400 2190 0 1 {name=l231 lab=cmfb}
+C {devices/lab_pin.sym} 2340 2240 0 0 {name=l232 lab=vcn}
+C {devices/lab_pin.sym} 2400 2290 0 1 {name=l233 lab=cmfb_d}
+C {devices/lab_pin.sym} 2520 2240 0 1 {name=l234 lab=vss}
+T {cascodes give the diodes the load drain voltage} 2040 2010 0 0 0.25 0.25 {layer=8}
