@@ -4,9 +4,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 closed: build
 	signoff sim signoff/weyra.toml closed --corner tt --samples 0
 
-include mk/netlist.mk mk/seq.mk mk/meas.mk
+include mk/netlist.mk mk/seq.mk mk/meas.mk mk/layout.mk
 
-build: netlist seq
+build: netlist seq layout
 
 test: test-meas
 

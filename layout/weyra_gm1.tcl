@@ -1,0 +1,480 @@
+# weyra_gm1 drawn from the kit's device generators, wired by hand:
+# m1 and li inside a block, m2 vertical, m3 horizontal tracks, m4 at the hold capacitor
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+drc off
+snap internal
+
+# drawing helpers, all in um
+proc u {v} { format %.3fum $v }
+proc rect {layer x0 y0 x1 y1} {
+    box values [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
+        [u [expr {max($x0,$x1)}]] [u [expr {max($y0,$y1)}]]
+    paint $layer
+}
+proc hwire {layer y x0 x1 w} { rect $layer $x0 [expr {$y-$w/2}] $x1 [expr {$y+$w/2}] }
+proc vwire {layer x y0 y1 w} { rect $layer [expr {$x-$w/2}] $y0 [expr {$x+$w/2}] $y1 }
+proc pad {layers x y w h} {
+    foreach layer $layers { rect $layer [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}] }
+}
+proc mcon {x y} { pad li $x $y 0.17 0.17; pad mcon $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29 }
+proc via1 {x y} { pad {m1 m2} $x $y 0.26 0.36; pad via1 $x $y 0.26 0.26 }
+proc via2 {x y} { pad m2 $x $y 0.28 0.38; pad m3 $x $y 0.38 0.38; pad via2 $x $y 0.28 0.28 }
+proc via3 {x y} { pad {m3 m4} $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32 }
+
+# tracks: a pin drops on m2 to its net's m3 track, which spans every drop
+proc ty {chan net} { dict get $::channel $chan $net }
+proc drop {net x ypin chan} {
+    set y [ty $chan $net]
+    via1 $x $ypin
+    vwire m2 $x $ypin $y 0.2
+    via2 $x $y
+    lappend ::span($chan,$net) $x
+}
+proc hop {net x chan0 chan1} {
+    set y0 [ty $chan0 $net]
+    set y1 [ty $chan1 $net]
+    via2 $x $y0
+    vwire m2 $x $y0 $y1 0.2
+    via2 $x $y1
+    lappend ::span($chan0,$net) $x
+    lappend ::span($chan1,$net) $x
+}
+proc tie {net x chan} {
+    via2 $x [ty $chan $net]
+    lappend ::span($chan,$net) $x
+}
+proc tracks {} {
+    foreach key [array names ::span] {
+        lassign [split $key ,] chan net
+        set xs [lsort -real $::span($key)]
+        set x0 [expr {min([lindex $xs 0]-0.19, [lindex $xs end]-0.4)}]
+        hwire m3 [ty $chan $net] $x0 [expr {max([lindex $xs end]+0.19, $x0+0.8)}] 0.4
+    }
+}
+
+# devices: one cell per size, geometry kept for the pins
+proc device {name model w l nf args} {
+    load weyra_gm1_$name -silent
+    box values 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list w $w l $l nf $nf] $args]
+    sky130::sky130_fd_pr__${model}_draw $p
+    set m [dict get $p m]
+    set gtp [expr {[string match p* $model] ? 0.32 : 0.275}]
+    set dx [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
+    # short gates: the generator's gate pads fall under the m1 area rule, so widen them
+    if {$l < 0.3 && [dict get $p viagate] != 0} {
+        for {set i 0} {$i < $m} {incr i} {
+            foreach side {-1 1} {
+                set y [expr {($i - ($m-1)/2.0)*($w + 2*$gtp + 0.54) + $side*($w/2.0 + $gtp)}]
+                rect m1 -0.2 [expr {$y-0.115}] 0.2 [expr {$y+0.115}]
+            }
+        }
+    }
+    set ::dev($name) [dict create nf $nf dx $dx gate [expr {$w/2.0 + $gtp}] \
+        dy [expr {$w + 2*$gtp + 0.54}] m $m \
+        rx [expr {(($nf-1)*$dx + $dx + 0.29 + 0.85)/2}] \
+        ry [expr {(($m-1)*($w + 2*$gtp + 0.54) + $w + 2*$gtp + 0.33 + 0.69)/2}]]
+}
+proc geo {name key} { dict get $::dev($name) $key }
+proc sx {name j} { expr {($j - [geo $name nf]/2.0) * [geo $name dx]} }
+proc fx {name j} { expr {($j + 0.5 - [geo $name nf]/2.0) * [geo $name dx]} }
+proc uy {name i} { expr {($i - ([geo $name m]-1)/2.0) * [geo $name dy]} }
+proc place {name x y {orient 0}} {
+    load weyra_gm1
+    getcell weyra_gm1_$name $orient child 0 0 parent [u $x] [u $y]
+}
+
+device logp pfet_01v8 1 0.15 1 guard 0 viagate 0
+device logn nfet_01v8 0.5 0.15 1 guard 0 viagate 0
+device tgp pfet_01v8 0.5 0.15 1 viagl 100 viagr 100
+device tgn nfet_01v8 0.5 0.15 1 viagl 100 viagr 100
+device pair pfet_01v8 10 2.5 10 viagb 100
+device tail pfet_01v8 4 4 7 m 3 viagt 100
+device pcas pfet_01v8_lvt 10 1 2 viagb 100
+device ncas nfet_01v8 2 1 2 viagt 100
+device load nfet_01v8_lvt 0.6 20 1 m 17 viagr 100
+device sense pfet_01v8_lvt 1 4 4 viagb 100
+device ndio nfet_01v8 0.42 1.5 1 m 2 viagl 100
+device sw nfet_01v8 0.5 0.15 1 viagl 100
+device swd nfet_01v8 0.42 0.15 1 viagr 100
+load weyra_gm1_hold -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 16 l 16}]
+load weyra_gm1
+
+# track heights of each channel, bottom to top
+set channel [dict create \
+    drv {pb_d 8.3 pa_d 9.1 pb_n 9.9 pa_n 10.7 vss 11.5 int_n 12.3 int_on 13.1} \
+    tg {g_p 16.4 g_n 16.4 inp 17.2 inn 18.0} \
+    q1 {d_p 19.6 d_n 20.4 tail 21.2} \
+    mid {g_p 35.0 g_n 35.8} \
+    q2 {tail 49.6 d_n 50.4 d_p 51.2} \
+    top {vdd 69.3 vbp 70.1 ct 70.9 d_n 71.7 d_p 71.7} \
+    cas {vcp 85.9 vcn 86.7} \
+    ld {vss 92.9 s_n 93.7 s_p 94.5} \
+    cm {vss 125.5 hold 126.3 cmfb 127.1 cmfb_d 127.9 a_p 128.7 a_n 129.5 ct 130.3 vcm 131.1 vcn 131.9} \
+    cs {sense 152.0 sense_d 152.8 int_n 153.6 int_on 154.4}]
+
+# global supply risers and port stubs
+set xvss -27.0
+set xvdd 27.0
+set xint {25.2 25.8}
+
+# chopper driver and integrate inverters
+# each column: pfet left, pfet right, nfet left, nfet right, gate; NOR output strap on the b column
+set ynmos 1.6
+set ypmos 5.6
+set yvdd 7.3
+set columns {
+    {pb_d vdd pb_d vss pb_n inv}
+    {pb_n vdd pb_n vss pb inv}
+    {vdd pb1 pb vss q a}
+    {pb1 pb vss pb pa_d b}
+    {vdd qa q vss chop2 a}
+    {qa q vss q qb b}
+    {vdd qc qb vss chop1 a}
+    {qc qb vss qb q b}
+    {vdd pa1 pa vss qb a}
+    {pa1 pa vss pa pb_d b}
+    {pa_n vdd pa_n vss pa inv}
+    {pa_d vdd pa_d vss pa_n inv}
+    {int_n vdd int_n vss integrate inv}
+    {int_on vdd int_on vss int_n inv}
+}
+set gap {2.5 3.05 3.6 4.15 4.7}
+set xcol {}
+foreach column $columns {
+    set c [llength $xcol]
+    set x [expr {-10.4 + 1.6*$c}]
+    lappend xcol $x
+    lassign $column pl pr nl nr gate kind
+    place logp $x $ypmos
+    place logn $x $ynmos
+    foreach {net dx} [list $pl -0.22 $pr 0.22] {
+        if {$net eq "vdd"} { vwire m1 [expr {$x+$dx}] $ypmos $yvdd 0.23 }
+    }
+    foreach {net dx} [list $nl -0.22 $nr 0.22] {
+        if {$net eq "vss"} { vwire m1 [expr {$x+$dx}] 0 $ynmos 0.23 }
+    }
+    rect li [expr {$x-0.085}] [expr {$ynmos+0.525}] [expr {$x+0.085}] [expr {$ypmos-0.82}]
+    switch $kind {
+        inv { vwire m1 [expr {$x-0.22}] $ynmos $ypmos 0.23 }
+        b {
+            vwire m1 [expr {$x+0.22}] $ynmos $ypmos 0.23
+            hwire m1 $ypmos [expr {$x-1.38}] [expr {$x-0.22}] 0.23
+            via1 [expr {$x-1.82}] $ynmos
+            via1 [expr {$x+0.22}] $ynmos
+            hwire m2 $ynmos [expr {$x-1.82}] [expr {$x+0.22}] 0.2
+        }
+    }
+}
+
+# gap tracks: net, track, then column and pin (g gate, l or r strap)
+set wires {
+    pb_n 0 {0 g 1 l}  pb 0 {1 g 3 r}  chop2 0 {4 g}  chop1 0 {6 g}  pa 0 {9 r 10 g}  int_n 0 {12 l 13 g}
+    q 1 {2 g 5 r 7 g}  pa_n 1 {10 l 11 g}  integrate 1 {12 g}
+    pa_d 2 {3 g 11 l}
+    pb_d 3 {0 l 9 g}
+    qb 4 {5 g 7 r 8 g}
+}
+foreach {net t pins} $wires {
+    set y [lindex $gap $t]
+    set xs {}
+    foreach {c pin} $pins {
+        set x [lindex $xcol $c]
+        switch $pin {
+            l { set xp [expr {$x-0.22}] }
+            r { set xp [expr {$x+0.22}] }
+            g {
+                set side [expr {[lindex $columns $c 5] eq "b" ? -1 : 1}]
+                set xp [expr {$x+0.3*$side}]
+                rect li [expr {$x-0.085*$side}] [expr {$y-0.085}] [expr {$xp+0.085*$side}] [expr {$y+0.085}]
+                mcon $xp $y
+            }
+        }
+        via1 $xp $y
+        lappend xs $xp
+    }
+    set xs [lsort -real $xs]
+    hwire m2 $y [lindex $xs 0] [lindex $xs end] 0.2
+    if {$net in {chop1 chop2 integrate}} {
+        via2 $xp $y
+        vwire m3 $xp -1.6 $y 0.4
+        box values [u [expr {$xp-0.1}]] [u -1.5] [u [expr {$xp+0.1}]] [u -1.3]
+        label $net c m3
+        port make
+    }
+}
+
+# supply rails with their taps
+set x0 [expr {[lindex $xcol 0]-1.2}]
+set x1 [expr {[lindex $xcol end]+1.2}]
+rect nwell [expr {$x0-0.4}] 4.4 [expr {$x1+0.4}] [expr {$yvdd+0.6}]
+foreach {y diff cont} [list 0 psd psc $yvdd nsd nsc] {
+    rect $diff $x0 [expr {$y-0.205}] $x1 [expr {$y+0.205}]
+    rect $cont [expr {$x0+0.12}] [expr {$y-0.085}] [expr {$x1-0.12}] [expr {$y+0.085}]
+    rect li [expr {$x0+0.04}] [expr {$y-0.17}] [expr {$x1-0.04}] [expr {$y+0.17}]
+    rect mcon [expr {$x0+0.12}] [expr {$y-0.085}] [expr {$x1-0.12}] [expr {$y+0.085}]
+    rect m1 $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
+}
+foreach {x y xriser} [list [expr {$x0+0.3}] 0 $xvss [expr {$x1-0.3}] $yvdd $xvdd] {
+    via1 $x $y
+    via2 $x $y
+    via2 $xriser $y
+    hwire m3 $y $x $xriser 0.4
+}
+
+# driver outputs up to the drive channel
+foreach {c net} {0 pb_d 1 pb_n 10 pa_n 11 pa_d 12 int_n 13 int_on} {
+    drop $net [expr {[lindex $xcol $c]-0.22}] [expr {$ypmos+0.3}] drv
+}
+foreach net {int_n int_on} x $xint { hop $net $x drv cs }
+
+# input chopper: both halves mirror images about x = 0
+set ytg 14.9
+set tg {
+    tgn -6.53 inp g_p pa_d   tgn -4.95 g_p inn pb_d   tgp -2.37 inp g_p pa_n   tgp -0.79 g_p inn pb_n
+    tgp 0.79 inp g_n pb_n    tgp 2.37 g_n inn pa_n    tgn 4.95 inp g_n pb_d    tgn 6.53 g_n inn pa_d
+}
+foreach {cell x left right gate} $tg {
+    place $cell $x $ytg
+    drop $left [expr {$x-0.22}] $ytg tg
+    drop $right [expr {$x+0.22}] $ytg tg
+    set yg [expr {$ytg - [geo $cell gate] - 0.1}]
+    drop $gate $x $yg drv
+}
+foreach x {-7.32 7.32} { drop vss $x $ytg drv }
+foreach x {-3.16 3.16} {
+    via1 $x $ytg
+    vwire m2 $x $yvdd $ytg 0.2
+    via1 $x $yvdd
+}
+tie vss $xvss drv
+
+# gm1 pair: two rows ABBA over BAAB, fingers of 10/2.5, dummies at the ends
+set yq1 28.0
+set yq2 42.6
+set rows [list $yq1 {t t d_n t d_p t d_p t d_n t t} {t g_p g_p g_n g_n g_n g_n g_p g_p t} \
+               $yq2 {t t d_p t d_n t d_n t d_p t t} {t g_n g_n g_p g_p g_p g_p g_n g_n t}]
+foreach {y strips gates} $rows {
+    place pair 0 $y
+    set out_side [expr {$y == $yq1 ? -1 : 1}]
+    set chan [expr {$y == $yq1 ? "q1" : "q2"}]
+    foreach net $strips j {0 1 2 3 4 5 6 7 8 9 10} {
+        set net [expr {$net eq "t" ? "tail" : $net}]
+        drop $net [sx pair $j] [expr {$y + 4.8*$out_side}] $chan
+    }
+    foreach net $gates j {0 1 2 3 4 5 6 7 8 9} {
+        if {$net eq "t"} {
+            drop tail [fx pair $j] [expr {$y + [geo pair gate]*$out_side}] $chan
+        } else {
+            drop $net [expr {[fx pair $j] + 0.6*$out_side}] [expr {$y - [geo pair gate]*$out_side}] mid
+        }
+    }
+    drop tail 0.9 [expr {$y + [geo pair ry]*$out_side}] $chan
+}
+rect nwell [expr {-[geo pair rx]-0.265}] $yq1 [expr {[geo pair rx]+0.265}] $yq2
+foreach {net x} {tail -17.0 d_n -16.2 tail 17.0 d_p 16.2} { hop $net $x q1 q2 }
+foreach {net x} {g_p -15.4 g_n 15.4} { hop $net $x tg mid }
+foreach {net x} {d_n -16.2 d_p 16.2} { hop $net $x q2 top }
+
+# tail current sources: three rows of seven fingers, tail and the CMFB source in the top row
+set ytail 60.5
+place tail 0 $ytail
+foreach i {0 1 2} {
+    set y [expr {$ytail + [uy tail $i]}]
+    foreach j {0 1 2 3 4 5 6 7} { via1 [sx tail $j] $y }
+    foreach j {0 1 2 3 4 5 6} { via1 [expr {[fx tail $j]+0.6}] [expr {$y + [geo tail gate]}] }
+}
+set ybot [expr {$ytail + [uy tail 0]}]
+set ymid [expr {$ytail + [uy tail 1]}]
+set ytop [expr {$ytail + [uy tail 2]}]
+foreach j {0 1 3 5} {
+    set x [sx tail $j]
+    vwire m2 $x $ybot $ytop 0.2
+    drop vdd $x $ytop top
+}
+foreach j {2 4} {
+    set x [sx tail $j]
+    vwire m2 $x $ybot $ytop 0.2
+    drop tail $x $ybot q2
+}
+foreach j {6 7} {
+    set x [sx tail $j]
+    vwire m2 $x $ybot $ymid 0.2
+    drop tail $x $ybot q2
+    drop ct $x $ytop top
+}
+set g [geo tail gate]
+foreach j {1 2 3 4 5} {
+    set x [expr {[fx tail $j]+0.6}]
+    vwire m2 $x [expr {$ybot+$g}] [expr {$ytop+$g}] 0.2
+    drop vbp $x [expr {$ytop+$g}] top
+}
+set x [expr {[fx tail 0]+0.6}]
+vwire m2 $x [expr {$ybot+$g}] [expr {$ytop+$g}] 0.2
+drop vdd $x [expr {$ytop+$g}] top
+set x [expr {[fx tail 6]+0.6}]
+vwire m2 $x [expr {$ybot+$g}] [expr {$ymid+$g}] 0.2
+drop tail $x [expr {$ybot+$g}] q2
+drop ct $x [expr {$ytop+$g}] top
+drop vdd -1.0 [expr {$ytail + [geo tail ry]}] top
+tie vdd $xvdd top
+
+# cascodes: p (wells on their sources) and n, the n side a mirror of the p side
+set ypc 78.4
+set ync 89.7
+foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
+    set x [expr {8.0*$side}]
+    place pcas $x $ypc [expr {$side > 0 ? "h" : 0}]
+    place ncas $x $ync [expr {$side > 0 ? "h" : 0}]
+    foreach j {0 2} {
+        drop $dnet [expr {$x + [sx pcas $j]}] [expr {$ypc - 4.8}] top
+        drop $snet [expr {$x + [sx ncas $j]}] [expr {$ync + 0.8}] ld
+    }
+    via1 [expr {$x + [sx pcas 0]}] [expr {$ypc - [geo pcas ry]}]
+    foreach j {0 1} {
+        drop vcp [expr {$x + [fx pcas $j]}] [expr {$ypc + [geo pcas gate]}] cas
+        drop vcn [expr {$x + [fx ncas $j]}] [expr {$ync - [geo ncas gate] - 0.05}] cas
+    }
+    via1 $x [expr {$ypc + 4.8}]
+    vwire m2 $x [expr {$ypc + 4.8}] [expr {$ync - 0.8}] 0.2
+    via1 $x [expr {$ync - 0.8}]
+    drop $anet $x [expr {$ync + 0.8}] cm
+    drop vss [expr {$x - 0.645*$side}] [expr {$ync + [geo ncas ry]}] ld
+}
+
+# loads: two columns of 0.6/20 units, interdigitated, the CMFB diodes next to the top dummy
+set yload 109.9
+set units {
+    -1 {dum s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p sense_d dum}
+     1 {dum s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n cmfb_d dum}
+}
+set bus [dict create s_n {-23.0 23.6} s_p {-23.6 23.0} sense_d {-24.2 0} cmfb_d {0 24.2}]
+foreach {side nets} $units {
+    set xc [expr {11.5*$side}]
+    place load $xc $yload [expr {$side > 0 ? "h" : 0}]
+    set xd [expr {$xc + 10.145*$side}]
+    set xs [expr {$xc - 10.145*$side}]
+    set top {}
+    foreach net $nets i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
+        set y [expr {$yload + [uy load $i]}]
+        set yg [expr {$y + [geo load gate]}]
+        hwire m1 $y $xs [expr {$xc - 10.83*$side}] 0.23
+        if {$net eq "dum"} {
+            rect m1 [expr {$xd - 0.115*$side}] [expr {$y - 0.3}] [expr {$xs + 0.115*$side}] [expr {$y + 0.69}]
+            continue
+        }
+        set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
+        hwire m1 $y $xd $xb 0.23
+        via1 $xb $y
+        dict set top $net $y
+        if {$net in {sense_d cmfb_d}} {
+            set gate [expr {$net eq "sense_d" ? "sense" : "cmfb"}]
+            set xg [expr {$xc + 5.0*$side}]
+            via1 $xg $yg
+            vwire m2 $xg $yg [ty [expr {$gate eq "sense" ? "cs" : "cm"}] $gate] 0.2
+            tie $gate $xg [expr {$gate eq "sense" ? "cs" : "cm"}]
+        } else {
+            via1 $xc $yg
+        }
+    }
+    vwire m2 $xc [expr {$yload + [uy load 1] + [geo load gate]}] [ty cm hold] 0.2
+    tie hold $xc cm
+    foreach net {s_n s_p} {
+        set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
+        vwire m2 $xb [ty ld $net] [dict get $top $net] 0.2
+        tie $net $xb ld
+    }
+    set net [expr {$side < 0 ? "sense_d" : "cmfb_d"}]
+    set chan [expr {$side < 0 ? "cs" : "cm"}]
+    set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
+    vwire m2 $xb [dict get $top $net] [ty $chan $net] 0.2
+    tie $net $xb $chan
+    drop vss [expr {$xc - 10.715*$side}] [expr {$yload + [uy load 0]}] ld
+}
+foreach {net x} {ct -0.4 vcn 0.4} { hop $net $x [expr {$net eq "ct" ? "top" : "cas"}] cm }
+tie vss $xvss ld
+
+# CMFB sense pair, its cascoded diodes, the hold switch and its dummy
+set ysense 134.0
+place sense -11.5 $ysense
+foreach j {0 1 2 3 4} net {sense ct cmfb ct sense} {
+    set x [expr {-11.5 + [sx sense $j]}]
+    if {$net eq "sense"} {
+        drop sense $x [expr {$ysense + 0.3}] cs
+    } else {
+        drop $net $x [expr {$ysense - 0.3}] cm
+    }
+}
+foreach j {0 1 2 3} net {a_p vcm vcm a_n} {
+    drop $net [expr {-11.5 + [fx sense $j]}] [expr {$ysense - [geo sense gate]}] cm
+}
+drop ct -19.0 [expr {$ysense - [geo sense ry]}] cm
+
+set ydio 134.4
+place ndio 0 $ydio
+set y0 [expr {$ydio + [uy ndio 0]}]
+set y1 [expr {$ydio + [uy ndio 1]}]
+set g [geo ndio gate]
+drop cmfb -0.895 $y0 cm
+drop cmfb_d 0.895 $y0 cm
+drop sense -0.895 $y1 cs
+drop sense_d 0.895 $y1 cs
+drop vcn 0.4 [expr {$y0 - $g - 0.05}] cm
+rect m1 -0.4 [expr {$y0 + $g - 0.115}] 0.4 [expr {$y1 - $g + 0.115}]
+drop vss [expr {-[geo ndio rx]}] $ydio cm
+
+set ysw 134.0
+place sw 3.0 $ysw
+place swd 4.58 $ysw
+drop cmfb 2.78 $ysw cm
+drop hold 3.22 $ysw cm
+hwire m1 $ysw 3.22 4.8 0.23
+drop int_on 3.0 [expr {$ysw + [geo sw gate] + 0.1}] cs
+drop int_n 4.58 [expr {$ysw + [geo swd gate] + 0.1}] cs
+drop vss 2.21 $ysw cm
+
+# hold capacitor: top plate to hold on the left, bottom plate to vss on the right
+set xcap 15.5
+set ycap 141.0
+place hold $xcap $ycap
+set xh [expr {$xcap - 10.5}]
+rect m4 $xh [expr {$ycap - 0.3}] [expr {$xcap - 8.0}] [expr {$ycap + 0.3}]
+via3 $xh $ycap
+via2 $xh $ycap
+vwire m2 $xh $ycap [ty cm hold] 0.2
+tie hold $xh cm
+set xb [expr {$xcap + 8.67}]
+vwire m4 $xb [ty cm vss] [expr {$ycap - 7.0}] 0.48
+via3 $xb [ty cm vss]
+lappend span(cm,vss) $xb
+tie vss $xvss cm
+
+tracks
+
+# supply risers
+vwire m2 $xvss -0.5 [ty cm vss] 0.6
+vwire m2 $xvdd $yvdd [ty top vdd] 0.6
+
+# ports
+proc pin {net layer x y} {
+    box values [u [expr {$x-0.1}]] [u [expr {$y-0.1}]] [u [expr {$x+0.1}]] [u [expr {$y+0.1}]]
+    label $net c $layer
+    port make
+}
+pin vdd m2 $xvdd 40.0
+pin vss m2 $xvss 40.0
+pin inp m3 -6.75 [ty tg inp]
+pin inn m3 6.75 [ty tg inn]
+pin a_n m2 -8.0 92.0
+pin a_p m2 8.0 92.0
+pin vbp m3 [expr {[fx tail 1]+0.6}] [ty top vbp]
+pin vcp m3 [expr {-8.0 + [fx pcas 0]}] [ty cas vcp]
+pin vcn m3 [expr {-8.0 + [fx ncas 0]}] [ty cas vcn]
+pin vcm m3 [expr {-11.5 + [fx sense 1]}] [ty cm vcm]
+
+gds write [file join $out weyra_gm1.gds]
