@@ -20,10 +20,6 @@ T {hold drive} -60 2650 0 0 0.25 0.25 {layer=8}
 T {holds the load gates while Cs is away, the loop has no pole to spare then} 1300 2650 0 0 0.25 0.25 {layer=8}
 T {dummy takes back the hold switch charge} 1640 2650 0 0 0.25 0.25 {layer=8}
 T {0.5 pF beside the load gates} -60 2970 0 0 0.25 0.25 {layer=8}
-T {estimated wire load} 280 2970 0 0 0.25 0.25 {layer=8}
-T {estimated wire load} 620 2970 0 0 0.25 0.25 {layer=8}
-T {estimated wire load} 960 2970 0 0 0.25 0.25 {layer=8}
-T {estimated wire load} 1300 2970 0 0 0.25 0.25 {layer=8}
 T {weyra_gm1} -340 -160 0 0 0.6 0.6 {}
 N 20 30 20 50 {lab=qa}
 N -20 0 -40 0 {lab=chop2}
@@ -243,14 +239,6 @@ N 1720 2590 1720 2610 {lab=hold}
 N 1720 2560 1840 2560 {lab=vss}
 N 0 2850 0 2830 {lab=hold}
 N 0 2910 0 2930 {lab=vss}
-N 340 2850 340 2830 {lab=g_p}
-N 340 2910 340 2930 {lab=vss}
-N 680 2850 680 2830 {lab=g_n}
-N 680 2910 680 2930 {lab=vss}
-N 1020 2850 1020 2830 {lab=a_p}
-N 1020 2910 1020 2930 {lab=vss}
-N 1360 2850 1360 2830 {lab=a_n}
-N 1360 2910 1360 2930 {lab=vss}
 N 2060 2210 2060 2190 {lab=sense}
 N 2020 2240 2000 2240 {lab=vcn}
 N 2060 2270 2060 2290 {lab=sense_d}
@@ -1142,18 +1130,6 @@ W=16
 L=16
 MF=1
 spiceprefix=X}
-C {devices/capa.sym} 340 2880 0 0 {name=Cwire_g_p
-value=5f
-m=1}
-C {devices/capa.sym} 680 2880 0 0 {name=Cwire_g_n
-value=5f
-m=1}
-C {devices/capa.sym} 1020 2880 0 0 {name=Cwire_a_p
-value=10f
-m=1}
-C {devices/capa.sym} 1360 2880 0 0 {name=Cwire_a_n
-value=10f
-m=1}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l1 lab=qa}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l2 lab=chop2}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 lab=vdd}
@@ -1372,14 +1348,6 @@ C {devices/lab_pin.sym} 1720 2610 0 1 {name=l215 lab=hold}
 C {devices/lab_pin.sym} 1840 2560 0 1 {name=l216 lab=vss}
 C {devices/lab_pin.sym} 0 2830 0 1 {name=l217 lab=hold}
 C {devices/lab_pin.sym} 0 2930 0 1 {name=l218 lab=vss}
-C {devices/lab_pin.sym} 340 2830 0 1 {name=l219 lab=g_p}
-C {devices/lab_pin.sym} 340 2930 0 1 {name=l220 lab=vss}
-C {devices/lab_pin.sym} 680 2830 0 1 {name=l221 lab=g_n}
-C {devices/lab_pin.sym} 680 2930 0 1 {name=l222 lab=vss}
-C {devices/lab_pin.sym} 1020 2830 0 1 {name=l223 lab=a_p}
-C {devices/lab_pin.sym} 1020 2930 0 1 {name=l224 lab=vss}
-C {devices/lab_pin.sym} 1360 2830 0 1 {name=l225 lab=a_n}
-C {devices/lab_pin.sym} 1360 2930 0 1 {name=l226 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 2240 0 0 {name=M55
 W=0.42
 L=1.5
