@@ -1,5 +1,5 @@
-# weyra_gm1 drawn from the kit's device generators, wired by hand:
-# m1 and li inside a block, m2 vertical, m3 horizontal tracks, m4 at the hold capacitor
+# Outside the devices m2 runs only vertical and m3 only horizontal, so wires of
+# different nets meet only where a via is placed on purpose.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -7,7 +7,7 @@ file mkdir $out
 drc off
 snap internal
 
-# drawing helpers, all in um
+# drawing, in um
 proc u {v} { format %.3fum $v }
 proc rect {layer x0 y0 x1 y1} {
     box values [u [expr {min($x0,$x1)}]] [u [expr {min($y0,$y1)}]] \
@@ -23,8 +23,13 @@ proc mcon {x y} { pad li $x $y 0.17 0.17; pad mcon $x $y 0.17 0.17; pad m1 $x $y
 proc via1 {x y} { pad {m1 m2} $x $y 0.26 0.36; pad via1 $x $y 0.26 0.26 }
 proc via2 {x y} { pad m2 $x $y 0.28 0.38; pad m3 $x $y 0.38 0.38; pad via2 $x $y 0.28 0.28 }
 proc via3 {x y} { pad {m3 m4} $x $y 0.5 0.5; pad via3 $x $y 0.32 0.32 }
+proc pin {net layer x y} {
+    box values [u [expr {$x-0.1}]] [u [expr {$y-0.1}]] [u [expr {$x+0.1}]] [u [expr {$y+0.1}]]
+    label $net c $layer
+    port make
+}
 
-# tracks: a pin drops on m2 to its net's m3 track, which spans every drop
+# channels: a pin drops on m2 to its net's m3 track, which spans all its drops
 proc ty {chan net} { dict get $::channel $chan $net }
 proc drop {net x ypin chan} {
     set y [ty $chan $net]
@@ -55,7 +60,7 @@ proc tracks {} {
     }
 }
 
-# devices: one cell per size, geometry kept for the pins
+# device cells
 proc device {name model w l nf args} {
     load weyra_gm1_$name -silent
     box values 0 0 0 0
@@ -64,7 +69,7 @@ proc device {name model w l nf args} {
     set m [dict get $p m]
     set gtp [expr {[string match p* $model] ? 0.32 : 0.275}]
     set dx [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-    # short gates: the generator's gate pads fall under the m1 area rule, so widen them
+    # Widen the gate pads of short devices, because the generator's fail the m1 area rule.
     if {$l < 0.3 && [dict get $p viagate] != 0} {
         for {set i 0} {$i < $m} {incr i} {
             foreach side {-1 1} {
@@ -105,9 +110,9 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 16 l 16}]
 load weyra_gm1
 
-# track heights of each channel, bottom to top
+# track heights
 set channel [dict create \
-    drv {pb_d 8.3 pa_d 9.1 pb_n 9.9 pa_n 10.7 vss 11.5 int_n 12.3 int_on 13.1} \
+    drv {pb_d 8.3 pa_d 9.1 pb_n 9.9 pa_n 10.7 vss 11.5} \
     tg {g_p 16.4 g_n 16.4 inp 17.2 inn 18.0} \
     q1 {d_p 19.6 d_n 20.4 tail 21.2} \
     mid {g_p 35.0 g_n 35.8} \
@@ -118,13 +123,11 @@ set channel [dict create \
     cm {vss 125.5 hold 126.3 cmfb 127.1 cmfb_d 127.9 a_p 128.7 a_n 129.5 ct 130.3 vcm 131.1 vcn 131.9} \
     cs {sense 152.0 sense_d 152.8 int_n 153.6 int_on 154.4}]
 
-# global supply risers and port stubs
 set xvss -27.0
 set xvdd 27.0
-set xint {25.2 25.8}
 
 # chopper driver and integrate inverters
-# each column: pfet left, pfet right, nfet left, nfet right, gate; NOR output strap on the b column
+# column: pfet strips, nfet strips, gate, kind (a and b make a NOR, its output strap on b)
 set ynmos 1.6
 set ypmos 5.6
 set yvdd 7.3
@@ -172,10 +175,10 @@ foreach column $columns {
     }
 }
 
-# gap tracks: net, track, then column and pin (g gate, l or r strap)
+# gap wiring: net, track, then column and pin (g gate, l or r strap), or x and a riser
 set wires {
-    pb_n 0 {0 g 1 l}  pb 0 {1 g 3 r}  chop2 0 {4 g}  chop1 0 {6 g}  pa 0 {9 r 10 g}  int_n 0 {12 l 13 g}
-    q 1 {2 g 5 r 7 g}  pa_n 1 {10 l 11 g}  integrate 1 {12 g}
+    pb_n 0 {0 g 1 l}  pb 0 {1 g 3 r}  chop2 0 {4 g}  chop1 0 {6 g}  pa 0 {9 r 10 g}  int_n 0 {12 l 13 g x 25.8}
+    q 1 {2 g 5 r 7 g}  pa_n 1 {10 l 11 g}  integrate 1 {12 g}  int_on 1 {13 l x 25.2}
     pa_d 2 {3 g 11 l}
     pb_d 3 {0 l 9 g}
     qb 4 {5 g 7 r 8 g}
@@ -184,6 +187,10 @@ foreach {net t pins} $wires {
     set y [lindex $gap $t]
     set xs {}
     foreach {c pin} $pins {
+        if {$c eq "x"} {
+            lappend xs $pin
+            continue
+        }
         set x [lindex $xcol $c]
         switch $pin {
             l { set xp [expr {$x-0.22}] }
@@ -203,13 +210,11 @@ foreach {net t pins} $wires {
     if {$net in {chop1 chop2 integrate}} {
         via2 $xp $y
         vwire m3 $xp -1.6 $y 0.4
-        box values [u [expr {$xp-0.1}]] [u -1.5] [u [expr {$xp+0.1}]] [u -1.3]
-        label $net c m3
-        port make
+        pin $net m3 $xp -1.4
     }
 }
 
-# supply rails with their taps
+# rails and taps
 set x0 [expr {[lindex $xcol 0]-1.2}]
 set x1 [expr {[lindex $xcol end]+1.2}]
 rect nwell [expr {$x0-0.4}] 4.4 [expr {$x1+0.4}] [expr {$yvdd+0.6}]
@@ -227,13 +232,18 @@ foreach {x y xriser} [list [expr {$x0+0.3}] 0 $xvss [expr {$x1-0.3}] $yvdd $xvdd
     hwire m3 $y $x $xriser 0.4
 }
 
-# driver outputs up to the drive channel
-foreach {c net} {0 pb_d 1 pb_n 10 pa_n 11 pa_d 12 int_n 13 int_on} {
+# drive lines
+foreach {c net} {0 pb_d 1 pb_n 10 pa_n 11 pa_d} {
     drop $net [expr {[lindex $xcol $c]-0.22}] [expr {$ypmos+0.3}] drv
 }
-foreach net {int_n int_on} x $xint { hop $net $x drv cs }
 
-# input chopper: both halves mirror images about x = 0
+# The hold switch drives leave on the right to keep them off g_p and g_n.
+foreach {net x t} {int_n 25.8 0 int_on 25.2 1} {
+    vwire m2 $x [lindex $gap $t] [ty cs $net] 0.2
+    tie $net $x cs
+}
+
+# input chopper, halves mirrored about x = 0
 set ytg 14.9
 set tg {
     tgn -6.53 inp g_p pa_d   tgn -4.95 g_p inn pb_d   tgp -2.37 inp g_p pa_n   tgp -0.79 g_p inn pb_n
@@ -254,7 +264,7 @@ foreach x {-3.16 3.16} {
 }
 tie vss $xvss drv
 
-# gm1 pair: two rows ABBA over BAAB, fingers of 10/2.5, dummies at the ends
+# gm1 pair, ABBA over BAAB with dummies
 set yq1 28.0
 set yq2 42.6
 set rows [list $yq1 {t t d_n t d_p t d_p t d_n t t} {t g_p g_p g_n g_n g_n g_n g_p g_p t} \
@@ -281,50 +291,31 @@ foreach {net x} {tail -17.0 d_n -16.2 tail 17.0 d_p 16.2} { hop $net $x q1 q2 }
 foreach {net x} {g_p -15.4 g_n 15.4} { hop $net $x tg mid }
 foreach {net x} {d_n -16.2 d_p 16.2} { hop $net $x q2 top }
 
-# tail current sources: three rows of seven fingers, tail and the CMFB source in the top row
+# tail sources, three rows of seven fingers; the CMFB source and a ct dummy end the top row
+# one m2 line per strip or gate column: its net in the two lower rows, then in the top row
+proc column {x ys low high} {
+    foreach y $ys { via1 $x $y }
+    lassign $ys y0 y1 y2
+    vwire m2 $x $y0 [expr {$low eq $high ? $y2 : $y1}] 0.2
+    if {$low eq "tail"} { drop tail $x $y0 q2 }
+    if {$high ne "tail"} { drop $high $x $y2 top }
+}
 set ytail 60.5
 place tail 0 $ytail
-foreach i {0 1 2} {
-    set y [expr {$ytail + [uy tail $i]}]
-    foreach j {0 1 2 3 4 5 6 7} { via1 [sx tail $j] $y }
-    foreach j {0 1 2 3 4 5 6} { via1 [expr {[fx tail $j]+0.6}] [expr {$y + [geo tail gate]}] }
+set ys {}
+foreach i {0 1 2} { lappend ys [expr {$ytail + [uy tail $i]}] }
+set ygs {}
+foreach y $ys { lappend ygs [expr {$y + [geo tail gate]}] }
+foreach j {0 1 2 3 4 5 6 7} low {vdd vdd tail vdd tail vdd tail tail} high {vdd vdd tail vdd tail vdd ct ct} {
+    column [sx tail $j] $ys $low $high
 }
-set ybot [expr {$ytail + [uy tail 0]}]
-set ymid [expr {$ytail + [uy tail 1]}]
-set ytop [expr {$ytail + [uy tail 2]}]
-foreach j {0 1 3 5} {
-    set x [sx tail $j]
-    vwire m2 $x $ybot $ytop 0.2
-    drop vdd $x $ytop top
+foreach j {0 1 2 3 4 5 6} low {vdd vbp vbp vbp vbp vbp tail} high {vdd vbp vbp vbp vbp vbp ct} {
+    column [expr {[fx tail $j]+0.6}] $ygs $low $high
 }
-foreach j {2 4} {
-    set x [sx tail $j]
-    vwire m2 $x $ybot $ytop 0.2
-    drop tail $x $ybot q2
-}
-foreach j {6 7} {
-    set x [sx tail $j]
-    vwire m2 $x $ybot $ymid 0.2
-    drop tail $x $ybot q2
-    drop ct $x $ytop top
-}
-set g [geo tail gate]
-foreach j {1 2 3 4 5} {
-    set x [expr {[fx tail $j]+0.6}]
-    vwire m2 $x [expr {$ybot+$g}] [expr {$ytop+$g}] 0.2
-    drop vbp $x [expr {$ytop+$g}] top
-}
-set x [expr {[fx tail 0]+0.6}]
-vwire m2 $x [expr {$ybot+$g}] [expr {$ytop+$g}] 0.2
-drop vdd $x [expr {$ytop+$g}] top
-set x [expr {[fx tail 6]+0.6}]
-vwire m2 $x [expr {$ybot+$g}] [expr {$ymid+$g}] 0.2
-drop tail $x [expr {$ybot+$g}] q2
-drop ct $x [expr {$ytop+$g}] top
 drop vdd -1.0 [expr {$ytail + [geo tail ry]}] top
 tie vdd $xvdd top
 
-# cascodes: p (wells on their sources) and n, the n side a mirror of the p side
+# cascodes, the p wells on their sources, the right side mirrored
 set ypc 78.4
 set ync 89.7
 foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
@@ -347,7 +338,7 @@ foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
     drop vss [expr {$x - 0.645*$side}] [expr {$ync + [geo ncas ry]}] ld
 }
 
-# loads: two columns of 0.6/20 units, interdigitated, the CMFB diodes next to the top dummy
+# loads, interdigitated in two columns, each with its CMFB diode unit below the top dummy
 set yload 109.9
 set units {
     -1 {dum s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p sense_d dum}
@@ -399,7 +390,7 @@ foreach {side nets} $units {
 foreach {net x} {ct -0.4 vcn 0.4} { hop $net $x [expr {$net eq "ct" ? "top" : "cas"}] cm }
 tie vss $xvss ld
 
-# CMFB sense pair, its cascoded diodes, the hold switch and its dummy
+# CMFB sense pair
 set ysense 134.0
 place sense -11.5 $ysense
 foreach j {0 1 2 3 4} net {sense ct cmfb ct sense} {
@@ -410,11 +401,12 @@ foreach j {0 1 2 3 4} net {sense ct cmfb ct sense} {
         drop $net $x [expr {$ysense - 0.3}] cm
     }
 }
-foreach j {0 1 2 3} net {a_p vcm vcm a_n} {
+foreach j {0 1 2 3} net {a_n vcm vcm a_p} {
     drop $net [expr {-11.5 + [fx sense $j]}] [expr {$ysense - [geo sense gate]}] cm
 }
 drop ct -19.0 [expr {$ysense - [geo sense ry]}] cm
 
+# cascodes of the diodes, XM56 below XM55
 set ydio 134.4
 place ndio 0 $ydio
 set y0 [expr {$ydio + [uy ndio 0]}]
@@ -428,6 +420,7 @@ drop vcn 0.4 [expr {$y0 - $g - 0.05}] cm
 rect m1 -0.4 [expr {$y0 + $g - 0.115}] 0.4 [expr {$y1 - $g + 0.115}]
 drop vss [expr {-[geo ndio rx]}] $ydio cm
 
+# hold switch and its dummy
 set ysw 134.0
 place sw 3.0 $ysw
 place swd 4.58 $ysw
@@ -438,7 +431,7 @@ drop int_on 3.0 [expr {$ysw + [geo sw gate] + 0.1}] cs
 drop int_n 4.58 [expr {$ysw + [geo swd gate] + 0.1}] cs
 drop vss 2.21 $ysw cm
 
-# hold capacitor: top plate to hold on the left, bottom plate to vss on the right
+# hold capacitor, top plate on the left, bottom plate on the right
 set xcap 15.5
 set ycap 141.0
 place hold $xcap $ycap
@@ -461,11 +454,6 @@ vwire m2 $xvss -0.5 [ty cm vss] 0.6
 vwire m2 $xvdd $yvdd [ty top vdd] 0.6
 
 # ports
-proc pin {net layer x y} {
-    box values [u [expr {$x-0.1}]] [u [expr {$y-0.1}]] [u [expr {$x+0.1}]] [u [expr {$y+0.1}]]
-    label $net c $layer
-    port make
-}
 pin vdd m2 $xvdd 40.0
 pin vss m2 $xvss 40.0
 pin inp m3 -6.75 [ty tg inp]
