@@ -1,5 +1,5 @@
-# Outside the devices m2 runs only vertical and m3 only horizontal, so wires of
-# different nets meet only where a via is placed on purpose.
+# outside the devices m2 runs only vertical and m3 only horizontal, so wires of
+# different nets meet only where a via is placed on purpose
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
@@ -29,7 +29,8 @@ proc pin {net layer x y} {
     port make
 }
 
-# channels: a pin drops on m2 to its net's m3 track, which spans all its drops
+# channel tracks
+# a pin drops on m2 to its net's m3 track, and the track spans all the drops of the net
 proc ty {chan net} { dict get $::channel $chan $net }
 proc drop {net x ypin chan} {
     set y [ty $chan $net]
@@ -69,7 +70,7 @@ proc device {name model w l nf args} {
     set m [dict get $p m]
     set gtp [expr {[string match p* $model] ? 0.32 : 0.275}]
     set dx [expr {($nf > 1 ? max($l, 0.185) : $l) + 0.29}]
-    # Widen the gate pads of short devices, because the generator's fail the m1 area rule.
+    # widen the gate pads of short devices, because the generator's fail the m1 area rule
     if {$l < 0.3 && [dict get $p viagate] != 0} {
         for {set i 0} {$i < $m} {incr i} {
             foreach side {-1 1} {
@@ -237,7 +238,7 @@ foreach {c net} {0 pb_d 1 pb_n 10 pa_n 11 pa_d} {
     drop $net [expr {[lindex $xcol $c]-0.22}] [expr {$ypmos+0.3}] drv
 }
 
-# The hold switch drives leave on the right to keep them off g_p and g_n.
+# the hold switch drives leave on the right to keep them off g_p and g_n
 foreach {net x t} {int_n 25.8 0 int_on 25.2 1} {
     vwire m2 $x [lindex $gap $t] [ty cs $net] 0.2
     tie $net $x cs
@@ -291,8 +292,8 @@ foreach {net x} {tail -17.0 d_n -16.2 tail 17.0 d_p 16.2} { hop $net $x q1 q2 }
 foreach {net x} {g_p -15.4 g_n 15.4} { hop $net $x tg mid }
 foreach {net x} {d_n -16.2 d_p 16.2} { hop $net $x q2 top }
 
-# tail sources, three rows of seven fingers; the CMFB source and a ct dummy end the top row
-# one m2 line per strip or gate column: its net in the two lower rows, then in the top row
+# tail sources and the CMFB source
+# each strip or gate column is one m2 line, split where the top row changes net
 proc column {x ys low high} {
     foreach y $ys { via1 $x $y }
     lassign $ys y0 y1 y2
@@ -315,7 +316,7 @@ foreach j {0 1 2 3 4 5 6} low {vdd vbp vbp vbp vbp vbp tail} high {vdd vbp vbp v
 drop vdd -1.0 [expr {$ytail + [geo tail ry]}] top
 tie vdd $xvdd top
 
-# cascodes, the p wells on their sources, the right side mirrored
+# cascodes, right side mirrored
 set ypc 78.4
 set ync 89.7
 foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
@@ -338,7 +339,7 @@ foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
     drop vss [expr {$x - 0.645*$side}] [expr {$ync + [geo ncas ry]}] ld
 }
 
-# loads, interdigitated in two columns, each with its CMFB diode unit below the top dummy
+# interdigitated loads and CMFB diodes
 set yload 109.9
 set units {
     -1 {dum s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p sense_d dum}
@@ -350,7 +351,7 @@ foreach {side nets} $units {
     place load $xc $yload [expr {$side > 0 ? "h" : 0}]
     set xd [expr {$xc + 10.145*$side}]
     set xs [expr {$xc - 10.145*$side}]
-    set top {}
+    set last {}
     foreach net $nets i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
         set y [expr {$yload + [uy load $i]}]
         set yg [expr {$y + [geo load gate]}]
@@ -362,7 +363,7 @@ foreach {side nets} $units {
         set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
         hwire m1 $y $xd $xb 0.23
         via1 $xb $y
-        dict set top $net $y
+        dict set last $net $y
         if {$net in {sense_d cmfb_d}} {
             set gate [expr {$net eq "sense_d" ? "sense" : "cmfb"}]
             set xg [expr {$xc + 5.0*$side}]
@@ -377,13 +378,13 @@ foreach {side nets} $units {
     tie hold $xc cm
     foreach net {s_n s_p} {
         set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
-        vwire m2 $xb [ty ld $net] [dict get $top $net] 0.2
+        vwire m2 $xb [ty ld $net] [dict get $last $net] 0.2
         tie $net $xb ld
     }
     set net [expr {$side < 0 ? "sense_d" : "cmfb_d"}]
     set chan [expr {$side < 0 ? "cs" : "cm"}]
     set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
-    vwire m2 $xb [dict get $top $net] [ty $chan $net] 0.2
+    vwire m2 $xb [dict get $last $net] [ty $chan $net] 0.2
     tie $net $xb $chan
     drop vss [expr {$xc - 10.715*$side}] [expr {$yload + [uy load 0]}] ld
 }
@@ -431,7 +432,7 @@ drop int_on 3.0 [expr {$ysw + [geo sw gate] + 0.1}] cs
 drop int_n 4.58 [expr {$ysw + [geo swd gate] + 0.1}] cs
 drop vss 2.21 $ysw cm
 
-# hold capacitor, top plate on the left, bottom plate on the right
+# hold capacitor
 set xcap 15.5
 set ycap 141.0
 place hold $xcap $ycap
