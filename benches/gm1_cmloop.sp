@@ -40,7 +40,7 @@ alter cbreak 1
 ac dec 50 1 1g
 let z_open = (v(a_p)+v(a_n))/2
 
-* Blackman: z_closed = z_open/(1+T), with T zero while the gates are grounded
+* grounded gates cut the loop, so Blackman's relation gives T = z_open/z_closed - 1
 let loop = z_open/ac1.z_closed - 1
 let loop_mag = mag(loop)
 let loop_deg = 180/pi*cph(loop)

@@ -466,4 +466,8 @@ pin vcp m3 [expr {-8.0 + [fx pcas 0]}] [ty cas vcp]
 pin vcn m3 [expr {-8.0 + [fx ncas 0]}] [ty cas vcn]
 pin vcm m3 [expr {-11.5 + [fx sense 1]}] [ty cm vcm]
 
+# the common-mode loop bench reaches the load gates by this name
+box values [u [expr {$xh-0.1}]] [u [expr {[ty cm hold]-0.1}]] [u [expr {$xh+0.1}]] [u [expr {[ty cm hold]+0.1}]]
+label hold c m3
+
 gds write [file join $out weyra_gm1.gds]
