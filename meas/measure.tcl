@@ -390,6 +390,30 @@ proc measure::falling_crossing {x y level} {
     error "no fall through $level"
 }
 
+# every pass through level in one direction, linear in x
+proc measure::crossings {x y level direction} {
+    switch -- $direction {
+        rise {set sign 1.0}
+        fall {set sign -1.0}
+        default {error "crossing direction '$direction', expected rise or fall"}
+    }
+    if {[llength $x] != [llength $y]} {
+        error "crossings of [llength $y] values on a scale of [llength $x]"
+    }
+    set times {}
+    set x0 [lindex $x 0]
+    set d0 [expr {$sign * ([lindex $y 0] - $level)}]
+    foreach x1 [lrange $x 1 end] y1 [lrange $y 1 end] {
+        set d1 [expr {$sign * ($y1 - $level)}]
+        if {$d0 < 0 && $d1 >= 0} {
+            lappend times [expr {$x0 + ($x1 - $x0) * $d0 / ($d0 - $d1)}]
+        }
+        set x0 $x1
+        set d0 $d1
+    }
+    return $times
+}
+
 # options and output
 
 # spec entries are name {kind default}. files may repeat, and an empty default makes

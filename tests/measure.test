@@ -276,6 +276,28 @@ test falling_crossing-3 {never falls} -body {
     measure::falling_crossing {1.0 10.0} {20.0 10.0} 0.0
 } -returnCodes error -result {no fall through 0.0}
 
+test crossings-1 {rises and falls, linear between points} -body {
+    set x {0.0 1.0 2.0 4.0 5.0 6.0}
+    set y {0.0 2.0 2.0 -2.0 1.0 3.0}
+    list [measure::crossings $x $y 1.0 rise] [measure::crossings $x $y 1.0 fall]
+} -result {{0.5 5.0} 2.5}
+
+test crossings-2 {a point on the level counts once} -body {
+    measure::crossings {0.0 1.0 2.0 3.0} {0.0 1.0 2.0 1.0} 1.0 rise
+} -result 1.0
+
+test crossings-3 {no pass} -body {
+    measure::crossings {0.0 1.0} {2.0 3.0} 1.0 fall
+} -result {}
+
+test crossings-4 {unknown direction} -body {
+    measure::crossings {0.0 1.0} {0.0 2.0} 1.0 up
+} -returnCodes error -result {crossing direction 'up', expected rise or fall}
+
+test crossings-5 {values and scale of different lengths} -body {
+    measure::crossings {0.0 1.0 2.0} {0.0 2.0} 1.0 rise
+} -returnCodes error -result {crossings of 2 values on a scale of 3}
+
 # options
 
 set spec {
