@@ -2,16 +2,21 @@ Weyra closed loop, gain of 100
 .include $ROOT/spice/weyra.spice
 
 .param vdd=1.8 vicm=0.1
-.param half=312.5n toff=3.4m
+.param half=312.5n toff=2.6m
 
 * supply, bias, control
 Vdd vdd 0 {vdd}
 Ibias ibias 0 1u
-Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {half-2n} {2*half})
+
+* the clock is a sine, which sets no breakpoints. the 0.1 mV triangle in series has its
+* corners on the sine's crossings, so the sequencer's input bridge meets every edge at a
+* time point of its own, already past the threshold, and each chopper phase lasts 32 h.
+Vclk clk_src clk_mark sin({vdd/2} {vdd/2} {0.5/half})
+Vmark clk_mark 0 pwl(0 0.1m {half} -0.1m {2*half} 0.1m) r=0
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
 Rrst rst_src rst_n 1k
-Vrr rr_src 0 pwl(0 {vdd} {toff-0.4m} {vdd} {toff-0.4m+2n} 0)
+Vrr rr_src 0 pwl(0 {vdd} {toff-0.1m} {vdd} {toff-0.1m+2n} 0)
 Rrr rr_src rr_en 1k
 
 * input through the source resistance, gain network in res_high_po
@@ -27,16 +32,20 @@ Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
 .options reltol=1e-4
 .save v(inp) v(inn) v(out) v(ref) i(vdd)
 .save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.xrrn.gc_p) v(xdut.xcore.xrrn.gc_n)
+.save v(xdut.chop1) v(xdut.chop2)
 .control
-tran 10n 5.4m 0 100n
+tran 10n 4.6m 0 100n
+rusage time accept rejected traniter
 let vdiff = v(inp)-v(inn)
 let vout = v(out)-v(ref)
 let n1d = v(xdut.xcore.n1_p)-v(xdut.xcore.n1_n)
 let n1cm = (v(xdut.xcore.n1_p)+v(xdut.xcore.n1_n))/2
 let gccm = (v(xdut.xcore.xrrn.gc_p)+v(xdut.xcore.xrrn.gc_n))/2
 let idd = -i(vdd)
+let chop1 = v(xdut.chop1)
+let chop2 = v(xdut.chop2)
 set wr_singlescale
 set wr_vecnames
-wrdata closed.dat vdiff vout n1d n1cm gccm idd
+wrdata closed.dat vdiff vout n1d n1cm gccm idd chop1 chop2
 .endc
 .end
