@@ -134,3 +134,71 @@ gate) restored the bottom plates to an ideal copy of the n1 common mode
 instead of vcm, and the ripple fell from 5.4 to 1.4 uVpp. A common-mode
 control of n1 that settles within a few frames should therefore remove both
 faults. This row is open and listed in signoff/pending.
+
+Closed bench over its time budget
+---------------------------------
+
+CI runs the closed bench 27 times, and one run must take at most
+300 CPU seconds at its slowest corner once the core is extracted. The
+first version took 330 s at tt on the schematic, with 332,218 accepted and
+24,018 rejected time points. Each corner of a PULSE source is a breakpoint
+after which ngspice restarts at a tenth of its last step, and the 2 ns
+ramps of the clock put four such corners into every clock period, so 57%
+of the points lay within 40 ns after a clock edge that only the
+sequencer's input bridge sees. The integrate gap and the chopper edges
+held 19% of the points, and 26% of the simulated time was settling ahead
+of the two windows. The same clock also misplaced edges. At some edges the
+solver crossed the whole 2 ns ramp in one 10 ns step, so the bridge saw
+the edge late and a chopper phase came out 8.6 ns off 32 h, at tt, ss_cold
+and ff_hot alike.
+
+The clock is now a sine of the same amplitude through the same 1 kOhm,
+which sets no breakpoints, with a 0.1 mV triangle in series whose corners
+fall on the sine's crossings. Every edge then lands on a time point of its
+own with the input already past the bridge threshold, at two isolated
+breakpoints per period. The on-window opens at 0.5 ms after reset and the
+off-window 0.1 ms after rr_en falls, so a run covers 4.6 ms in place of
+5.4 ms. The bench writes chop1 and chop2, and meas/closed.tcl reads every
+phase in both windows, from a rise of one line to the next rise of the
+other, and every high time. It prints the largest deviation from 32 h and
+from 30 h (chop_phase_error_ns, chop_high_error_ns) and fails the run when
+either exceeds 1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - closed run
+     - first version
+     - now
+   * - windows open at
+     - 1.0 and 3.4 ms
+     - 0.5 and 2.6 ms
+   * - CPU seconds at tt, ss_cold, ff_hot
+     - 330, 362, 358
+     - 206, 198, 194
+   * - accepted and rejected points at tt
+     - 332,218 and 24,018
+     - 151,772 and 21,719
+   * - points within 40 ns after a clock edge
+     - 57%
+     - 24%
+   * - chop_phase_error_ns at tt, ss_cold, ff_hot
+     - 8.6, 8.6, 8.6
+     - 0.00003, 0.00005, 0.00006
+
+Against the same clock with the old windows, the shorter settling moves
+offset_uv by less than 0.2% and ripple_uvpp and ripple_off_uvpp by less
+than 2% at tt, with no mismatch and for samples 1 and 2, and leaves gain_db
+unchanged. The clock itself lowers the ripple, because the misplaced edges
+had added to it. At tt ripple_uvpp fell from 0.67 to 0.56 uVpp and
+ripple_off_uvpp from 0.84 to 0.36 uVpp, at ff_hot both fell from 8.3 and
+6.2 uVpp to 2.5 and 1.8 uVpp, and for sample 2 ripple_uvpp fell from 2.67 to
+0.75 uVpp, which lifts its rejection from 25.4 to 36.4 dB. For sample 1
+ripple_uvpp rose by 5% and ripple_off_uvpp fell by 8%. n1_cm_mv and
+gc_cm_mv are read when the on-window opens, so they now describe 0.5 ms.
+Figures come from ``signoff sim signoff/weyra.toml closed --corner tt
+--samples 2`` and ``--corner ss_cold,ff_hot --samples 0``, with the CPU
+seconds and points from ``rusage`` in the deck. The first version was run
+by ngspice on the decks that signoff writes, with its own body and with
+chop1 and chop2 added to the output.
