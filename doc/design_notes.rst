@@ -202,3 +202,74 @@ Figures come from ``signoff sim signoff/weyra.toml closed --corner tt
 seconds and points from ``rusage`` in the deck. The first version was run
 by ngspice on the decks that signoff writes, with its own body and with
 chop1 and chop2 added to the output.
+
+Common-mode loop of nodes a off at ff_hot
+-----------------------------------------
+
+The common-mode loop of weyra_gm1 mirrored its sense diode (0.6/20) into
+loads of 5.88/20 and took its tail from a single 4 um device beside a gm1
+tail of 56 um in 14 fingers. Across corners the narrow-width effect moved
+both ratios, so nodes a sat 186 mV above vcm at ff_hot and the gm1 cascodes
+kept 0.09 V. At ff_hot the lvt sense pair also left its drains 0.03 V of
+room above the diode.
+
+Fix: the gm1 tail is 14 units of the 4/4 tail unit of the loop, and each
+load is 14 units of the lvt diode unit, so the ratios hold at every corner.
+Cascodes (gate vcn) give the diodes the drain voltage of the loads, which
+removed a 6% ratio error. vcn was lowered (its diode at L = 15 um) to share
+the room between loads and cascodes. The openloop bench
+(``signoff sim signoff/weyra.toml openloop --corner CORNER``) then gave
+nodes a 8, 6 and 18 mV above vcm at tt, ss_cold and ff_hot, with every
+cascode at 0.19 V or more. The noise estimate is 32.7 and 37.7 nV/rtHz at
+tt and ff_hot.
+
+Common-mode loop of nodes a rings
+---------------------------------
+
+The loop-gain bench of weyra_gm1 (``signoff sim signoff/weyra_gm1.toml
+gm1_cmloop --corner CORNER --schematic``) gives 32, 24 and 47 degrees of
+phase margin at tt, ss_cold and ff_hot. The second pole sits on the diode
+and load gates, whose 28 load units of 0.6/20 and 0.5 pF hold capacitor
+load the diode unit. Units of 0.42/10, a sense pair of 0.7/6 and a hold
+capacitor of 10 by 10 um gave 61, 52 and 66 degrees on the schematic, with
+the common-mode tail at 0.20 V at ss_cold. That version is not drawn yet,
+so the drawn version stays and the row is listed.
+
+Floating network common mode
+----------------------------
+
+The bottom plates of Cs were restored to vcm in both gap half periods, so
+the common mode of the Cs pair held whatever the output step after clear
+had left on n1. weyra_rrn now joins the top plate of each capacitor to the
+bottom plate of the other in h 0 (after integrate has opened), which keeps
+the difference and clears the sum, and restores the bottom plates to vcm in
+h 2 (after the shuffle). A latch set by shuffle and cleared by integrate
+tells the two half periods apart, and the shuffle drive waits for the
+cross-join to open, so the phases never overlap.
+
+A 3 ms copy of the closed bench outside sign-off (windows of 1 ms at 0.5 ms
+and, with rr_en low, at 2 ms) compared the two on the same sample. On
+sample 4 at tt the common mode of n1 at the frame starts moved from 105 to
+142 mV above vcm to 11 to 32 mV, the common mode of the gm_c gates now
+stays within 0.5 mV, and ripple with reduction on fell from 14.8 to
+2.7 uVpp for 198 uVpp with it off (22.5 to 37.4 dB).
+
+Residue at the return of Cs
+---------------------------
+
+With the cross-join the remaining ripple is a glitch at h 3, where Cs
+returns. The same test copy with the bottom-plate wiring estimate cut from
+140 to 1 fF gave 0.76 uVpp on sample 4 (48.3 dB), and moving the 140 fF to
+the top plates (the plate orientation reversed) gave 3.0 uVpp, no better.
+The cause is the distance between the common mode of nodes a and vcm.
+After the cross-join n1 settles on the common mode of nodes a, while the
+restore puts the plates on vcm, so every frame the plate parasitics carry
+the difference into n1. Six samples at tt gave this offset between -3 and
+27 mV and a ripple of about 1 uVpp plus 0.15 uVpp per mV. The openloop
+bench with mismatch reproduces the offsets, and the tail unit of the
+common-mode loop (one 4/4 device against the 14 units of the gm1 tail)
+sets most of it: a 5% low unit current moved nodes a by 13 mV, while a
+sense pair of nine times the area and load units of four times the area
+changed it by 1 to 4 mV. The fix needs the common mode of nodes a within a
+few mV of vcm, or a restore level taken from nodes a. It is open and
+listed.

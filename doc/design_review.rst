@@ -100,6 +100,48 @@ schematic at the typical corner unless the row says otherwise.
        time. A whole ``make check`` on a clean clone took 28 min 47 s on 8 cores
        (176 CPU minutes), which sets the CI time;
        the 2-core case is listed.
+   * - R9
+     - A 1.5 uV floor against 100 uV of loop-off ripple gives 36.5 dB, and
+       four edge glitches of 0.5 uV already make 1.0 uVpp.
+     - breaks rejection
+     - Floor of 1.0 uVpp at every corner, no glitch above 0.3 uV.
+     - The closed bench with the sine clock gives 0.56 uVpp at tt with no
+       mismatch and 2.5 uVpp at ff_hot (``signoff sim signoff/weyra.toml
+       closed``, before the cross-join). With the cross-join a 3 ms test
+       copy shows one glitch at the return of Cs, traced to the plate
+       parasitics and the common mode of nodes a (design notes). Open.
+   * - R10
+     - signoff judges rejection on every sample and cannot pick the sample
+       with the largest loop-off ripple.
+     - can hide the specification's sample
+     - An own check picks that sample per corner from the sign-off figures.
+     - Not built yet. No sample is listed as a tool case.
+   * - R11
+     - A passive switched-capacitor CMFB on n1 ties its leak to its time
+       constant.
+     - breaks offset or common mode
+     - Cross-joined plates before the shuffle clear the common mode of the
+       Cs pair with no differential leak.
+     - Built in weyra_rrn. On sample 4 at tt the n1 common mode at the
+       frame starts moved from 105 to 142 mV above vcm to 11 to 32 mV, and
+       the gm_c gate common mode stays within 0.5 mV (3 ms test copy of
+       closed). The remaining distance follows the common-mode offset of
+       nodes a. Open.
+   * - R12
+     - A1 of 1000 does not hold at 85 C, and no run shows the chopped A1.
+     - eats offset margin
+     - Chopped A1 from a transient, C_ch from the extraction.
+     - Not run yet. The extraction of weyra_gm1 puts 38 fF on each node a.
+   * - R13
+     - The closed run missed its CPU limit, and the pulse clock holds most
+       time points.
+     - breaks the CI time
+     - Sine clock once every chopper phase is shown to last exactly 32 h,
+       shorter settling.
+     - The closed bench runs a sine clock whose crossings are marked, and
+       prints chop_phase_error_ns (below 0.0001 ns at every corner, against
+       8.6 ns with the pulse clock). A run takes 194 to 206 CPU seconds on
+       the schematic; the extracted core is not simulated yet.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the
