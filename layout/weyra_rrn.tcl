@@ -121,11 +121,11 @@ proc half {s} { expr {$s > 0 ? "p" : "n"} }
 
 # track heights of the p half
 set heights {
-    c {cs_pt 1.2 cs_pb 0.4}
-    s {n1_n 5.4 b_p 5.4 a_p 5.4 n1_p 6.2 gc_p 6.2 vcm 7.0 vsh 7.8 vss 8.6}
-    g {int_on 9.4 sh_on 10.2 bypass 11.0 restore 11.8 cross 12.6 tie 13.4 pa_d 14.2 pb_d 15.0}
+    c {cs_pt 4.7 cs_pb 3.9}
+    s {n1_n 8.8 b_p 8.8 a_p 8.8 n1_p 9.6 gc_p 9.6 vcm 10.4 vsh 11.2 vss 12.0}
+    g {int_on 12.8 sh_on 13.6 bypass 14.4 restore 15.2 cross 16.0 tie 16.8 pa_d 17.6 pb_d 18.4}
 }
-set channel [dict create low {vdd -16.7 ctail -26.5}]
+set channel [dict create low {vdd -20.1 ctail -29.9}]
 foreach s {1 -1} {
     foreach {chan nets} $heights {
         set name [expr {$chan eq "c" ? "c" : "$chan[half $s]"}]
@@ -135,7 +135,7 @@ foreach s {1 -1} {
 
 # switch rows and CHOUT
 # x, left strip, right strip, gate, and whether the n half turns the device over
-set yrow 3.0
+set yrow 6.4
 set bank {
      0.0 n1_n  b_p   pb_d    0
      2.0 n1_p  b_p   pa_d    0
@@ -170,7 +170,7 @@ foreach s {1 -1} {
     }
 
     # substrate ties beside the row
-    set ytap [expr {$s*4.4}]
+    set ytap [expr {$s*7.8}]
     rect psd -0.9 [expr {$ytap-0.205}] 19.9 [expr {$ytap+0.205}]
     rect psc -0.78 [expr {$ytap-0.085}] 19.78 [expr {$ytap+0.085}]
     rect li -0.86 [expr {$ytap-0.17}] 19.86 [expr {$ytap+0.17}]
@@ -192,10 +192,10 @@ foreach s {1 -1} {
     drop [side a_p $s] [expr {$xgm - 8.145}] $y s$h
     drop [side gc_p $s] 24.0 [expr {$y + $s*([geo gmc gate] + 0.05)}] s$h
     hwire m1 $y [expr {$xgm + 8.145}] [expr {$xgm + 8.715}] 0.23
-    place hold $xgm [expr {$s*16.0}] [expr {$s > 0 ? 0 : "v"}]
+    place hold $xgm [expr {$s*19.6}] [expr {$s > 0 ? 0 : "v"}]
     set ygc [ty s$h [side gc_p $s]]
     via3 26.0 $ygc
-    vwire m4 26.0 $ygc [expr {$s*8.3}] 0.5
+    vwire m4 26.0 $ygc [expr {$s*11.9}] 0.5
     lappend span(s$h,[side gc_p $s]) 26.0
     lappend span(s$h,vss) 21.0
 }
@@ -204,7 +204,7 @@ drop ctail [expr {$xgm + 8.715}] $yrow low
 
 # gm_c tail
 set xt 8.0
-set yt -20.0
+set yt -23.4
 place tail $xt $yt
 hwire m1 $yt [expr {$xt - 2.715}] [expr {$xt - 2.145}] 0.23
 drop vdd [expr {$xt - 2.715}] $yt low
@@ -216,7 +216,7 @@ vwire m2 $xt $yg [expr {$yg - 1.0}] 0.2
 # local logic
 # column: pfet strips, nfet strips, gate, kind
 # a, m and b make a NOR (output strap on b), na and nb a NAND
-set ylog -24.0
+set ylog -27.4
 set yn [expr {$ylog + 1.6}]
 set yp [expr {$ylog + 5.6}]
 set yv [expr {$ylog + 7.3}]
@@ -364,12 +364,12 @@ foreach {net c pin} $drives {
 # Cs array, ABBA over BAAB in units of a quarter, with a ring of dummies
 # the lower row is turned by 180 degrees, so the array maps onto itself with p and n swapped
 set plates {A {cs_pt cs_pb} B {cs_nt cs_nb}}
-set space 2.0
+set space 4.0
 set hx [expr {$unit/2 + 0.93}]
 set hy [expr {$unit/2 + 0.2}]
 set dx [expr {$dummy/2 + 0.93}]
 set dy [expr {$dummy/2 + 0.2}]
-set ycs [expr {$yrow + $unit/2}]
+set ycs [expr {8.2 + $unit/2}]
 set xdl 43.13
 set xcs {}
 foreach c {0 1 2 3} { lappend xcs [expr {$xdl + $dx + $space + $hx + $c*(2*$hx + $space)}] }
@@ -402,7 +402,7 @@ foreach s {1 -1} {
     foreach x [list $xdl $xdr] { place corner $x [expr {$s*$yd}] $o }
     rect m4 [expr {$xdl-$dx}] [expr {$s*($yd-$dy)}] [expr {$xdr+$dx}] [expr {$s*($yd+$dy)}]
     rect m4 [expr {$xdl-$dx}] [expr {$s*($ycs-$hy)}] [expr {$xdl+$dx}] [expr {$s*$yd}]
-    rect m4 [expr {$xgm+8.43}] [expr {$s*10.0}] [expr {$xdl-$dx+0.5}] [expr {$s*20.0}]
+    rect m4 [expr {$xgm+8.43}] [expr {$s*13.8}] [expr {$xdl-$dx+0.5}] [expr {$s*23.8}]
 }
 rect m4 [expr {$xdr-$dx}] [expr {-$yd}] [expr {$xdr+$dx}] $yd
 
