@@ -20,7 +20,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=560):
+def main(gds, png, short_side=560):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,8 +39,8 @@ def main(gds, png, width=560):
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = int(width * box.height() / box.width())
-    view.save_image(png, width, height)
+    scale = short_side / min(box.width(), box.height())
+    view.save_image(png, int(scale * box.width()), int(scale * box.height()))
     return os.path.getsize(png)
 
 

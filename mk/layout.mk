@@ -19,7 +19,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	@PDK_ROOT=$(PDK_ROOT) $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "layout: no GDS from $<" >&2; exit 1; }
 
-layout-png: doc/weyra_gm1_layout.png
+layout-png: $(layout_cells:%=doc/%_layout.png)
 
-doc/weyra_gm1_layout.png: $(LAYOUT_DIR)/weyra_gm1.gds layout/plot.py
+doc/%_layout.png: $(LAYOUT_DIR)/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
