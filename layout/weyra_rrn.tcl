@@ -180,8 +180,8 @@ foreach s {1 -1} {
 }
 
 # the halves join left of the rows, clear of the cs tracks
-foreach {net x} {n1_n -1.2 n1_p -1.8 vsh -2.4 vcm -3.0} { hop $net $x sp sn }
-foreach chan {sp sn} { lappend span($chan,n1_n) -1.8 }
+foreach {net x} {n1_n -1.2 n1_p -2.0 vsh -3.4 vcm -4.2} { hop $net $x sp sn }
+foreach chan {sp sn} { lappend span($chan,n1_n) -2.0 }
 
 # gm_c pair and hold capacitors, halves mirrored
 set xgm 29.5
@@ -357,7 +357,7 @@ set k 0
 foreach {net c pin} $drives {
     set x [expr {[lindex $xcol $c] + ($pin eq "l" ? -0.22 : 0.22)}]
     drop $net $x [expr {$yp+0.3}] gn
-    hop $net [expr {-3.8 - 0.6*$k}] gn gp
+    hop $net [expr {-5.2 - 0.6*$k}] gn gp
     incr k
 }
 
@@ -416,8 +416,8 @@ pin a_n m3 20.0 [ty sn a_n]
 pin n1_p m3 0.0 [ty sp n1_p]
 pin n1_n m3 0.0 [ty sn n1_n]
 pin vbp m2 $xt [expr {$yg - 0.9}]
-pin vcm m3 -2.0 [ty sp vcm]
-pin vsh m3 -2.0 [ty sp vsh]
+pin vcm m3 -3.0 [ty sp vcm]
+pin vsh m3 -3.0 [ty sp vsh]
 
 # the correction bench reads the gm_c gates by these names
 mark gc_p m3 22.0 [ty sp gc_p]
