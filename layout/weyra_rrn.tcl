@@ -79,7 +79,7 @@ proc device {name model w l nf args} {
             rect m1 -0.2 [expr {$y-0.115}] 0.2 [expr {$y+0.115}]
         }
     }
-    set ::dev($name) [dict create gate [expr {$w/2.0 + $gtp}] strip [expr {$l/2.0 + 0.145}]]
+    set ::dev($name) [dict create gate [expr {$w/2.0 + $gtp}]]
 }
 proc mim {name w l} {
     load weyra_rrn_$name -silent
@@ -181,6 +181,7 @@ foreach s {1 -1} {
 
 # the halves join left of the rows, clear of the cs tracks
 foreach {net x} {n1_n -1.2 n1_p -2.0 vsh -3.4 vcm -4.2} { hop $net $x sp sn }
+# n1_n runs as far left as n1_p, so both carry the same length of wire
 foreach chan {sp sn} { lappend span($chan,n1_n) -2.0 }
 
 # gm_c pair and hold capacitors, halves mirrored
@@ -363,6 +364,12 @@ foreach {net c pin} $drives {
 
 # Cs array, ABBA over BAAB in units of a quarter, with a ring of dummies
 # the lower row is turned by 180 degrees, so the array maps onto itself with p and n swapped
+proc stub {net x y w} {
+    set yc [ty c $net]
+    vwire m4 $x $y $yc $w
+    via3 $x $yc
+    lappend ::span(c,$net) $x
+}
 set plates {A {cs_pt cs_pb} B {cs_nt cs_nb}}
 set space 4.0
 set hx [expr {$unit/2 + 0.93}]
@@ -370,7 +377,7 @@ set hy [expr {$unit/2 + 0.2}]
 set dx [expr {$dummy/2 + 0.93}]
 set dy [expr {$dummy/2 + 0.2}]
 set ycs [expr {8.2 + $unit/2}]
-set xdl 43.13
+set xdl [expr {$xgm + 8.93 + 1.3 + $dx}]
 set xcs {}
 foreach c {0 1 2 3} { lappend xcs [expr {$xdl + $dx + $space + $hx + $c*(2*$hx + $space)}] }
 set xdr [expr {[lindex $xcs end] + $hx + $space + $dx}]
@@ -381,17 +388,13 @@ foreach x $xcs label {A B B A} {
         set cap [expr {$s > 0 ? $label : ($label eq "A" ? "B" : "A")}]
         lassign [dict get $plates $cap] top bottom
         place cs $x $y [expr {$s > 0 ? 0 : 180}]
-        foreach net [list $top $bottom] xp [list 10.0 [expr {$unit/2 + 0.67}]] \
-                edge [list [expr {$unit/2 - 0.295}] [expr {$unit/2 + 0.04}]] width {0.5 0.48} {
-            set xp [expr {$x + $s*$xp}]
-            set yc [ty c $net]
-            vwire m4 $xp [expr {$y - $s*$edge}] $yc $width
-            via3 $xp $yc
-            lappend span(c,$net) $xp
-        }
+        stub $top [expr {$x + 10.0*$s}] [expr {$y - ($unit/2 - 0.295)*$s}] 0.5
+        stub $bottom [expr {$x + ($unit/2 + 0.67)*$s}] [expr {$y - ($unit/2 + 0.04)*$s}] 0.48
     }
 }
-set xend [lindex [lsort -real [concat {*}[lmap net {cs_pt cs_pb cs_nt cs_nb} { set span(c,$net) }]]] end]
+
+# the four tracks end together, so that p and n carry the same wire
+set xend [tcl::mathfunc::max {*}$span(c,cs_pt) {*}$span(c,cs_pb) {*}$span(c,cs_nt) {*}$span(c,cs_nb)]
 foreach net {cs_pt cs_pb cs_nt cs_nb} { lappend span(c,$net) $xend }
 
 # dummies, both plates on vss through one m4 ring, open where the tracks enter
