@@ -29,6 +29,12 @@ Release 0.1 is the whole amplifier at transistor level, working at the typical c
 | model against transistors on rejection | 3 dB or less | | | not built, listed |
 | sequencer bench, slack and routing | | | | not built, listed |
 
+Work toward release 0.2 has changed the circuit since that run. The common-mode loop of nodes a now uses ratioed units, so nodes a sit within 18 mV of vcm at every corner (openloop bench). weyra_rrn joins the plates of the two Cs crosswise before the shuffle, which in a 3 ms test copy of the closed bench raised the rejection of sample 4 at tt from 22.5 to 37.4 dB. The closed bench runs a sine clock with marked crossings, about 200 CPU seconds a run. weyra_gm1 and weyra_rrn are drawn by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl and pass DRC and LVS in their own configurations, but the amplifier benches still simulate the schematics. doc/design_notes.rst gives each figure with its run.
+
+| weyra_gm1 | weyra_rrn |
+|---|---|
+| ![weyra_gm1 layout](doc/weyra_gm1_layout.png) | ![weyra_rrn layout](doc/weyra_rrn_layout.png) |
+
 Figures that miss, rows that are not built yet (the corners, the drawn core, the model, the sequencer bench and flow) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
 ## Commands
