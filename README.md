@@ -62,7 +62,7 @@ make check    # every test and sign-off, then the pending list
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/weyra.limits.toml on the project's own benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Icarus Verilog, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl) and stops with a message when a tool is missing.
+The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Magic, KLayout's Python module for the layout pictures, Icarus Verilog, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl) and stops with a message when a tool is missing.
 
 ## Layout of the repository
 
@@ -70,6 +70,7 @@ The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim
 |---|---|
 | xschem/ | leaf cells: weyra_bias, weyra_gm1, weyra_rrn, weyra_gm2, weyra_gmff, weyra_out |
 | spice/ | weyra_core.spice (the analog blocks wired) and weyra.spice (core and sequencer) |
+| layout/ | Magic scripts of the drawn core (weyra_gm1, weyra_rrn) and the picture script |
 | rtl/ | weyra_seq.sv, the sequencer |
 | benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup |
 | meas/ | Tcl measurement scripts, tested by tests/*.test |
