@@ -270,6 +270,9 @@ bench with mismatch reproduces the offsets, and the tail unit of the
 common-mode loop (one 4/4 device against the 14 units of the gm1 tail)
 sets most of it: a 5% low unit current moved nodes a by 13 mV, while a
 sense pair of nine times the area and load units of four times the area
-changed it by 1 to 4 mV. The fix needs the common mode of nodes a within a
-few mV of vcm, or a restore level taken from nodes a. It is open and
-listed.
+changed it by 1 to 4 mV. These test copies ran the pulse clock of the first closed bench and 1 ms
+windows. The sign-off run of ``.ci/run`` with the sine clock and 2 ms
+windows gives 0.37 to 0.92 uVpp with reduction on over six samples at
+tt, ss_cold and ff_hot, so the misplaced clock edges made most of that
+residue. The common mode of nodes a remains the next source, and a fix
+needs it within a few mV of vcm, or a restore level taken from nodes a.

@@ -29,7 +29,7 @@ Release 0.1 is the whole amplifier at transistor level, working at the typical c
 | model against transistors on rejection | 3 dB or less | | | not built, listed |
 | sequencer bench, slack and routing | | | | not built, listed |
 
-Work toward release 0.2 has changed the circuit since that run. The common-mode loop of nodes a now uses ratioed units, so nodes a sit within 18 mV of vcm at every corner (openloop bench). weyra_rrn joins the plates of the two Cs crosswise before the shuffle, which in a 3 ms test copy of the closed bench raised the rejection of sample 4 at tt from 22.5 to 37.4 dB. The closed bench runs a sine clock with marked crossings, about 200 CPU seconds a run. weyra_gm1 and weyra_rrn are drawn by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl and pass DRC and LVS in their own configurations, but the amplifier benches still simulate the schematics. doc/design_notes.rst gives each figure with its run.
+Work toward release 0.2 has changed the circuit since that run. The common-mode loop of nodes a now uses ratioed units, so nodes a sit within 18 mV of vcm at every corner (openloop bench). weyra_rrn joins the plates of the two Cs crosswise before the shuffle. With that and the new clock, the sign-off run of `.ci/run` on the schematics gives 0.37 to 0.92 uVpp of ripple with reduction on over six samples at three corners, and 40.4 to 54.9 dB of rejection on 15 of 18 samples, including the sample with the largest loop-off ripple at every corner. Sample 1, with 6 to 21 uVpp of loop-off ripple, gives 17.5 to 34.4 dB and is listed. Start-up now settles at every corner (240, 200 and 280 us at tt, ss_cold and ff_hot). The closed bench runs a sine clock with marked crossings, about 200 CPU seconds a run. weyra_gm1 and weyra_rrn are drawn by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl and pass DRC and LVS in their own configurations, but the amplifier benches still simulate the schematics. doc/design_notes.rst gives each figure with its run.
 
 | weyra_gm1 | weyra_rrn |
 |---|---|
