@@ -390,6 +390,21 @@ proc measure::falling_crossing {x y level} {
     error "no fall through $level"
 }
 
+# every rise through level, linear x
+proc measure::rising_crossings {x y level} {
+    set crossings {}
+    set x0 [lindex $x 0]
+    set y0 [lindex $y 0]
+    foreach x1 [lrange $x 1 end] y1 [lrange $y 1 end] {
+        if {$y0 < $level && $y1 >= $level} {
+            lappend crossings [expr {$x0 + ($level - $y0) / double($y1 - $y0) * ($x1 - $x0)}]
+        }
+        set x0 $x1
+        set y0 $y1
+    }
+    return $crossings
+}
+
 # options and output
 
 # spec entries are name {kind default}. files may repeat, and an empty default makes

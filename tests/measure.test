@@ -276,6 +276,14 @@ test falling_crossing-3 {never falls} -body {
     measure::falling_crossing {1.0 10.0} {20.0 10.0} 0.0
 } -returnCodes error -result {no fall through 0.0}
 
+test rising_crossings-1 {every rise, none on a fall} -body {
+    measure::rising_crossings {0.0 1.0 2.0 3.0 4.0 5.0} {0.0 2.0 0.0 0.0 1.0 3.0} 1.0
+} -result {0.5 4.0}
+
+test rising_crossings-2 {starting above the level is no rise} -body {
+    measure::rising_crossings {0.0 1.0 2.0} {2.0 2.0 0.0} 1.0
+} -result {}
+
 # options
 
 set spec {
