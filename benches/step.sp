@@ -1,0 +1,41 @@
+Weyra input step of 10 mV, gain of 100
+.include $ROOT/spice/weyra.spice
+
+.param vdd=1.8 vicm=0.1
+.param half=312.5n tstep=500u
+
+* supply, bias, control
+Vdd vdd 0 {vdd}
+Ibias ibias 0 1u
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {half-2n} {2*half})
+Rclk clk_src clk 1k
+Vrst rst_src 0 pwl(0 0 5u 0 5.002u {vdd})
+Rrst rst_src rst_n 1k
+Vrr rr_src 0 {vdd}
+Rrr rr_src rr_en 1k
+
+* dc input stepping through the source resistance, gain network in res_high_po
+Vref ref 0 {vicm}
+Vsig sig ref pwl(0 0 {tstep-100n} 0 {tstep} 10m)
+Rsource sig inp 1k
+XRf out inn 0 sky130_fd_pr__res_high_po_0p35 L=496.56 mult=1 m=1
+XRg inn ref 0 sky130_fd_pr__res_high_po_0p35 L=4.054 mult=1 m=1
+Cload out 0 10p
+
+Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
+
+.options reltol=1e-4
+.save v(sig) v(ref) v(out) v(xdut.integrate)
+.save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.vcm)
+.control
+tran 10n 2.9m 0 100n
+let vin = v(sig)-v(ref)
+let vout = v(out)-v(ref)
+let n1cm = (v(xdut.xcore.n1_p)+v(xdut.xcore.n1_n))/2
+let vcm = v(xdut.xcore.vcm)
+let integrate = v(xdut.integrate)
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vin vout n1cm vcm integrate
+.endc
+.end
