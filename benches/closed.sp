@@ -29,11 +29,16 @@ Cload out 0 10p
 
 Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(inp) v(inn) v(out) v(ref) i(vdd)
 .save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.xrrn.gc_p) v(xdut.xcore.xrrn.gc_n)
 .save v(xdut.chop1) v(xdut.chop2)
 .control
+
+* the sequencer's xspice devices would cut trtol to 1 for the whole circuit, which
+* costs a third more time points. at the default of 7 the closed figures agree
+* within 1%.
+set xtrtol=7
 tran 10n 4.6m 0 100n
 rusage time accept rejected traniter
 let vdiff = v(inp)-v(inn)

@@ -27,10 +27,15 @@ Cload out 0 10p
 
 Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(sig) v(ref) v(out) v(xdut.integrate)
 .save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.vcm)
 .control
+
+* the sequencer's xspice devices would cut trtol to 1 for the whole circuit, which
+* costs a third more time points. at the default of 7 the closed figures agree
+* within 1%.
+set xtrtol=7
 tran 10n 2.9m 0 100n
 rusage time accept rejected traniter
 let vin = v(sig)-v(ref)
