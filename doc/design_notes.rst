@@ -227,13 +227,37 @@ Common-mode loop of nodes a rings
 ---------------------------------
 
 The loop-gain bench of weyra_gm1 (``signoff sim signoff/weyra_gm1.toml
-gm1_cmloop --corner CORNER --schematic``) gives 32, 24 and 47 degrees of
-phase margin at tt, ss_cold and ff_hot. The second pole sits on the diode
-and load gates, whose 28 load units of 0.6/20 and 0.5 pF hold capacitor
-load the diode unit. Units of 0.42/10, a sense pair of 0.7/6 and a hold
-capacitor of 10 by 10 um gave 61, 52 and 66 degrees on the schematic, with
-the common-mode tail at 0.20 V at ss_cold. That version is not drawn yet,
-so the drawn version stays and the row is listed.
+gm1_cmloop --corner CORNER --schematic``) gave 32, 24 and 47 degrees of
+phase margin at tt, ss_cold and ff_hot, and a 1 mV step of vcm overshot by
+38% at tt. Nodes a carry about 10.5 pF of common mode (Cs in series with
+n1), and the loop crossed unity near 150 kHz. The second pole sits on the
+diode and load gates, where the 28 load units of 0.6/20 put 1.9 pF of gate
+beside the 0.5 pF hold capacitor against 1.6 uS of the diode unit, which
+places it near 100 kHz.
+
+Fix: load and diode units of 0.42/10, still 14 to each load, so the load
+current is unchanged and L stays at 10 um for flicker noise. The sense pair
+is 0.7/6 and the hold capacitor 10 by 10 um. The hold node then carries
+about 0.9 pF against 1.8 uS of the diode unit, which moves the pole to
+about 300 kHz, and the sense devices fall from 1.3 to 1.1 uS each, which
+keeps the crossover near 190 kHz. The bench gives 61, 52 and 66 degrees on
+the schematic, and ``signoff run signoff/weyra_gm1.toml`` gives 59, 49 and
+64 degrees on the extracted layout. The extraction adds about 80 fF to the
+hold node, most of it on the gate contact strips of the load units.
+
+The smaller units cost some matching. A test copy of weyra_gm1 with nodes a
+held at vcm gave a standard deviation of the differential current at nodes
+a of 55 nA against 47 nA before (30 mismatch samples at tt). The openloop
+bench with six samples at tt puts nodes a between -4 and 27 mV from vcm,
+against -4 and 23 mV before. A sense pair of 1.4/12 narrowed that to -1 to
+24 mV, but it lost 1.7 degrees at ss_cold and puts four times the gate
+capacitance on each node a. A tail of 8/8 in place of the 4/4 unit broke
+its ratio to the gm1 tail and lifted nodes a 84 mV above vcm. Neither was
+taken.
+
+In the first drawing the drop of the hold capacitor shared the column of
+the a_p drop, and LVS reported hold joined to a_p. The capacitor now sits
+1 um further right.
 
 Floating network common mode
 ----------------------------

@@ -101,14 +101,16 @@ device pair pfet_01v8 10 2.5 10 viagb 100
 device tail pfet_01v8 4 4 7 m 3 viagt 100
 device pcas pfet_01v8_lvt 10 1 2 viagb 100
 device ncas nfet_01v8 2 1 2 viagt 100
-device load nfet_01v8_lvt 0.6 20 1 m 17 viagr 100
-device sense pfet_01v8_lvt 1 4 4 viagb 100
+set load_length 10
+device load nfet_01v8_lvt 0.42 $load_length 1 m 17 viagr 100
+device sense pfet_01v8_lvt 0.7 6 4 viagb 100
 device ndio nfet_01v8 0.42 1.5 1 m 2 viagl 100
 device sw nfet_01v8 0.5 0.15 1 viagl 100
 device swd nfet_01v8 0.42 0.15 1 viagr 100
 load weyra_gm1_hold -silent
 box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 16 l 16}]
+set hold_side 10
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $hold_side l $hold_side]]
 load weyra_gm1
 
 # track heights
@@ -346,18 +348,19 @@ set units {
      1 {dum s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n cmfb_d dum}
 }
 set bus [dict create s_n {-23.0 23.6} s_p {-23.6 23.0} sense_d {-24.2 0} cmfb_d {0 24.2}]
+set half [expr {$load_length/2.0}]
 foreach {side nets} $units {
     set xc [expr {11.5*$side}]
     place load $xc $yload [expr {$side > 0 ? "h" : 0}]
-    set xd [expr {$xc + 10.145*$side}]
-    set xs [expr {$xc - 10.145*$side}]
+    set xd [expr {$xc + ($half + 0.145)*$side}]
+    set xs [expr {$xc - ($half + 0.145)*$side}]
     set last {}
     foreach net $nets i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
         set y [expr {$yload + [uy load $i]}]
         set yg [expr {$y + [geo load gate]}]
-        hwire m1 $y $xs [expr {$xc - 10.83*$side}] 0.23
+        hwire m1 $y $xs [expr {$xc - ($half + 0.83)*$side}] 0.23
         if {$net eq "dum"} {
-            rect m1 [expr {$xd - 0.115*$side}] [expr {$y - 0.3}] [expr {$xs + 0.115*$side}] [expr {$y + 0.69}]
+            rect m1 [expr {$xd - 0.115*$side}] [expr {$y - 0.21}] [expr {$xs + 0.115*$side}] [expr {$yg + 0.115}]
             continue
         }
         set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
@@ -366,7 +369,7 @@ foreach {side nets} $units {
         dict set last $net $y
         if {$net in {sense_d cmfb_d}} {
             set gate [expr {$net eq "sense_d" ? "sense" : "cmfb"}]
-            set xg [expr {$xc + 5.0*$side}]
+            set xg [expr {$xc + 2.5*$side}]
             via1 $xg $yg
             vwire m2 $xg $yg [ty [expr {$gate eq "sense" ? "cs" : "cm"}] $gate] 0.2
             tie $gate $xg [expr {$gate eq "sense" ? "cs" : "cm"}]
@@ -386,64 +389,69 @@ foreach {side nets} $units {
     set xb [lindex [dict get $bus $net] [expr {$side > 0}]]
     vwire m2 $xb [dict get $last $net] [ty $chan $net] 0.2
     tie $net $xb $chan
-    drop vss [expr {$xc - 10.715*$side}] [expr {$yload + [uy load 0]}] ld
+    drop vss [expr {$xc - ($half + 0.715)*$side}] [expr {$yload + [uy load 0]}] ld
 }
 foreach {net x} {ct -0.4 vcn 0.4} { hop $net $x [expr {$net eq "ct" ? "top" : "cas"}] cm }
 tie vss $xvss ld
 
 # CMFB sense pair
 set ysense 134.0
-place sense -11.5 $ysense
+set xsense -13.3
+place sense $xsense $ysense
 foreach j {0 1 2 3 4} net {sense ct cmfb ct sense} {
-    set x [expr {-11.5 + [sx sense $j]}]
+    set x [expr {$xsense + [sx sense $j]}]
     if {$net eq "sense"} {
-        drop sense $x [expr {$ysense + 0.3}] cs
+        drop sense $x [expr {$ysense + 0.17}] cs
     } else {
-        drop $net $x [expr {$ysense - 0.3}] cm
+        drop $net $x [expr {$ysense - 0.17}] cm
     }
 }
 foreach j {0 1 2 3} net {a_n vcm vcm a_p} {
-    drop $net [expr {-11.5 + [fx sense $j]}] [expr {$ysense - [geo sense gate]}] cm
+    drop $net [expr {$xsense + [fx sense $j]}] [expr {$ysense - [geo sense gate]}] cm
 }
-drop ct -19.0 [expr {$ysense - [geo sense ry]}] cm
+drop ct [expr {$xsense - 4.7}] [expr {$ysense - [geo sense ry]}] cm
 
 # cascodes of the diodes, XM56 below XM55
 set ydio 134.4
-place ndio 0 $ydio
+set xdio 2.4
+place ndio $xdio $ydio
 set y0 [expr {$ydio + [uy ndio 0]}]
 set y1 [expr {$ydio + [uy ndio 1]}]
 set g [geo ndio gate]
-drop cmfb -0.895 $y0 cm
-drop cmfb_d 0.895 $y0 cm
-drop sense -0.895 $y1 cs
-drop sense_d 0.895 $y1 cs
-drop vcn 0.4 [expr {$y0 - $g - 0.05}] cm
-rect m1 -0.4 [expr {$y0 + $g - 0.115}] 0.4 [expr {$y1 - $g + 0.115}]
-drop vss [expr {-[geo ndio rx]}] $ydio cm
+drop cmfb [expr {$xdio - 0.895}] $y0 cm
+drop cmfb_d [expr {$xdio + 0.895}] $y0 cm
+drop sense [expr {$xdio - 0.895}] $y1 cs
+drop sense_d [expr {$xdio + 0.895}] $y1 cs
+drop vcn [expr {$xdio + 0.4}] [expr {$y0 - $g - 0.05}] cm
+rect m1 [expr {$xdio - 0.4}] [expr {$y0 + $g - 0.115}] [expr {$xdio + 0.4}] [expr {$y1 - $g + 0.115}]
+drop vss [expr {$xdio - [geo ndio rx]}] $ydio cm
 
 # hold switch and its dummy
 set ysw 134.0
-place sw 3.0 $ysw
-place swd 4.58 $ysw
-drop cmfb 2.78 $ysw cm
-drop hold 3.22 $ysw cm
-hwire m1 $ysw 3.22 4.8 0.23
-drop int_on 3.0 [expr {$ysw + [geo sw gate] + 0.1}] cs
-drop int_n 4.58 [expr {$ysw + [geo swd gate] + 0.1}] cs
-drop vss 2.21 $ysw cm
+set xsw [expr {$xdio + 3.0}]
+set xswd [expr {$xsw + 1.58}]
+place sw $xsw $ysw
+place swd $xswd $ysw
+drop cmfb [expr {$xsw - 0.22}] $ysw cm
+drop hold [expr {$xsw + 0.22}] $ysw cm
+hwire m1 $ysw [expr {$xsw + 0.22}] [expr {$xswd + 0.22}] 0.23
+drop int_on $xsw [expr {$ysw + [geo sw gate] + 0.1}] cs
+drop int_n $xswd [expr {$ysw + [geo swd gate] + 0.1}] cs
+drop vss [expr {$xsw - 0.79}] $ysw cm
 
 # hold capacitor
-set xcap 15.5
+# its m2 drop must stay clear of the a_p drop at x = 8, which runs up to the same channel
+set xcap 16.5
 set ycap 141.0
 place hold $xcap $ycap
-set xh [expr {$xcap - 10.5}]
-rect m4 $xh [expr {$ycap - 0.3}] [expr {$xcap - 8.0}] [expr {$ycap + 0.3}]
+set xh [expr {$xcap - $hold_side/2.0 - 2.5}]
+rect m4 $xh [expr {$ycap - 0.3}] [expr {$xcap - $hold_side/2.0}] [expr {$ycap + 0.3}]
 via3 $xh $ycap
 via2 $xh $ycap
 vwire m2 $xh $ycap [ty cm hold] 0.2
 tie hold $xh cm
-set xb [expr {$xcap + 8.67}]
-vwire m4 $xb [ty cm vss] [expr {$ycap - 7.0}] 0.48
+set xb [expr {$xcap + $hold_side/2.0 + 0.67}]
+vwire m4 $xb [ty cm vss] [expr {$ycap - $hold_side/2.0 + 1.0}] 0.48
 via3 $xb [ty cm vss]
 lappend span(cm,vss) $xb
 tie vss $xvss cm
@@ -464,7 +472,7 @@ pin a_p m2 8.0 92.0
 pin vbp m3 [expr {[fx tail 1]+0.6}] [ty top vbp]
 pin vcp m3 [expr {-8.0 + [fx pcas 0]}] [ty cas vcp]
 pin vcn m3 [expr {-8.0 + [fx ncas 0]}] [ty cas vcn]
-pin vcm m3 [expr {-11.5 + [fx sense 1]}] [ty cm vcm]
+pin vcm m3 [expr {$xsense + [fx sense 1]}] [ty cm vcm]
 
 # the common-mode loop bench reaches the load gates by this name
 box values [u [expr {$xh-0.1}]] [u [expr {[ty cm hold]-0.1}]] [u [expr {$xh+0.1}]] [u [expr {[ty cm hold]+0.1}]]

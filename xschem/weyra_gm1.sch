@@ -13,13 +13,14 @@ T {7 uA, gm1 against the load noise} 620 1690 0 0 0.25 0.25 {layer=8}
 T {200 um2 for 0.55 mV sigma, near weak inversion} 960 1690 0 0 0.25 0.25 {layer=8}
 T {lvt cascode keeps the pair saturated at vicm 0} 1640 1690 0 0 0.25 0.25 {layer=8}
 T {load cascodes} 280 2010 0 0 0.25 0.25 {layer=8}
-T {long loads for flicker, strong inversion for low gm} 960 2010 0 0 0.25 0.25 {layer=8}
+T {L of 10 for flicker, small gates for the hold node pole} 960 2010 0 0 0.25 0.25 {layer=8}
 T {common-mode sense, 0.5 uA} 1640 2010 0 0 0.25 0.25 {layer=8}
 T {unit of the loads, one fourteenth of their current} 1640 2330 0 0 0.25 0.25 {layer=8}
+T {sense pair, low W/L keeps the crossover below the hold node pole} -60 2330 0 0 0.25 0.25 {layer=8}
 T {hold drive} -60 2650 0 0 0.25 0.25 {layer=8}
 T {holds the load gates while Cs is away, the loop has no pole to spare then} 1300 2650 0 0 0.25 0.25 {layer=8}
 T {dummy takes back the hold switch charge} 1640 2650 0 0 0.25 0.25 {layer=8}
-T {0.5 pF beside the load gates} -60 2970 0 0 0.25 0.25 {layer=8}
+T {0.2 pF, small beside the load gates for the same pole} -60 2970 0 0 0.25 0.25 {layer=8}
 T {weyra_gm1} -340 -160 0 0 0.6 0.6 {}
 N 20 30 20 50 {lab=qa}
 N -20 0 -40 0 {lab=chop2}
@@ -885,8 +886,8 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1920 0 0 {name=M40
-W=0.6
-L=20
+W=0.42
+L=10
 nf=1
 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -901,8 +902,8 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1920 0 0 {name=M41
-W=0.6
-L=20
+W=0.42
+L=10
 nf=1
 mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -933,8 +934,8 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=M43
-W=1
-L=4
+W=0.7
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -949,8 +950,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2240 0 0 {name=M44
-W=1
-L=4
+W=0.7
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -965,8 +966,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 2240 0 0 {name=M45
-W=1
-L=4
+W=0.7
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -981,8 +982,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2240 0 0 {name=M46
-W=1
-L=4
+W=0.7
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -997,8 +998,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 2240 0 0 {name=M47
-W=0.6
-L=20
+W=0.42
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1013,8 +1014,8 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2240 0 0 {name=M48
-W=0.6
-L=20
+W=0.42
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1126,8 +1127,8 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2880 0 0 {name=C1
 model=cap_mim_m3_1
-W=16
-L=16
+W=10
+L=10
 MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l1 lab=qa}
