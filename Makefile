@@ -20,4 +20,5 @@ pending:
 check: build
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory rejection-gate || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status

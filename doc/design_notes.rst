@@ -98,7 +98,10 @@ The start-up bench ramps the supply from 0 V, so its operating point is
 solved with every device off. At ss_cold and -40 C this point does not
 converge (gmin and source stepping fail, also with a 1 TOhm shunt on every
 node and with uic). At tt and ff_hot the output settles in 240 and 280 us.
-The row is listed with this reason.
+Since the common-mode loop of nodes a was rebuilt from units (see below),
+the point converges at ss_cold and the output settles in 200 us there
+(sign-off run of ``.ci/run`` at de0d9c2). The cause of the earlier failure
+was not isolated.
 
 n1 common mode after reset
 --------------------------
@@ -108,7 +111,12 @@ a rail. When clear ends, the output moves to its level, Cm1 couples that
 step into n1_n and the loop copies it to n1_p, so the n1 common mode lands
 up to 100 mV from vcm and the refresh takes milliseconds to bring it back.
 The wrong common mode also sets the residue that limits rejection (next
-note). It is open and listed in signoff/pending.
+note). The cross-joined plates described under "Floating network common
+mode" remove it. After a 10 mV input step that moves the output by 1 V,
+the common mode at the frame starts falls by a factor of about 0.55 a
+frame and is within 10 mV of vcm after 8 frames, where it rests on the
+common mode of nodes a (8.3 mV above vcm at tt, ``signoff sim
+signoff/weyra.toml step --corner tt`` on the schematic).
 
 Rejection short of 40 dB
 ------------------------
@@ -202,6 +210,22 @@ Figures come from ``signoff sim signoff/weyra.toml closed --corner tt
 seconds and points from ``rusage`` in the deck. The first version was run
 by ngspice on the decks that signoff writes, with its own body and with
 chop1 and chop2 added to the output.
+
+With weyra_gm1 and weyra_rrn extracted, a closed run at tt took 325 to
+385 CPU seconds with 164,475 accepted points, the higher figure with other
+runs sharing the machine. Over the 128 h of the frame the points lie about
+4 per h away from the switch edges, 50 to 100 at each chopper edge, and
+about 270 over the integrate gap. Two solver settings bring it back under
+the budget. KLU in place of Sparse 1.3 gives the same points and the same
+figures to the last printed digit. trtol goes back to 7, because ngspice
+lowers it to 1 for the whole circuit once XSPICE devices are present, and
+that alone added a third of the points. The run then takes 254 s with
+125,849 points, ripple_uvpp reads 1.399 against 1.410 uVpp, ripple_off_uvpp
+0.264 against 0.266 uVpp, and offset_uv and gain_db do not move. These
+figures come from ngspice runs on copies of the tt deck that
+``signoff sim signoff/weyra.toml closed --corner tt --samples 0`` writes.
+The same command at ss_cold and ff_hot now gives 247 to 252 s at every
+corner.
 
 Common-mode loop of nodes a off at ff_hot
 -----------------------------------------
@@ -300,3 +324,62 @@ windows gives 0.37 to 0.92 uVpp with reduction on over six samples at
 tt, ss_cold and ff_hot, so the misplaced clock edges made most of that
 residue. The common mode of nodes a remains the next source, and a fix
 needs it within a few mV of vcm, or a restore level taken from nodes a.
+
+Floor of the extracted core
+---------------------------
+
+With the extracted weyra_gm1 and weyra_rrn and no mismatch, ripple_uvpp is
+1.57, 1.31 and 1.18 uVpp at tt, ss_cold and ff_hot (``signoff sim
+signoff/weyra.toml closed --corner CORNER --samples 0``), against 0.56 uVpp
+at tt on the schematic and the 1.0 uVpp floor that rejection needs. A
+synchronous average of the output over the 50 frames of the on-window, on
+a grid of 20 points per h, shows a glitch of -2.4 uV at h 3 and about
+0.6 uV at h 0 and h 4 to 5, with under 0.3 uV elsewhere.
+
+The glitch starts on nodes a. When integrate opens, the common mode of
+nodes a falls by 28 mV at once and by another 50 mV over the gap, because
+the common-mode loop is frozen and nodes a keep only about 0.1 pF. When Cs
+returns, that charge and the bottom-plate parasitics of the extraction
+(182 fF on each plate, restored to vcm while n1 rests near 521 mV) reach n1
+as common mode, and n1_n is the Miller node while n1_p is not, so the
+output takes a step. The runs below are ngspice copies of the tt deck of
+that command, 2.6 ms long, with the change made in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 20 25
+
+   * - change
+     - glitch at h 3
+     - peak to peak, fine grid
+   * - none, common-mode loop before the resize
+     - -2.6 uV
+     - 3.5 uV
+   * - bottom plates restored 8.3 mV above vcm, loop before the resize
+     - -1.6 uV
+     - 2.4 uV
+   * - bottom plates restored 8.3 mV below vcm, loop before the resize
+     - -3.6 uV
+     - 4.7 uV
+   * - cross-join closing about 36 ns after integrate opens, loop before the resize
+     - -2.7 uV
+     - 3.6 uV
+   * - none, present loop
+     - -2.4 uV
+     - 3.3 uV
+   * - common-mode loop of nodes a left running in the gap
+     - -4.6 uV
+     - 8.2 uV
+   * - top plates back on nodes a in h 2, with the restore
+     - -2.0 uV
+     - 2.5 uV
+
+The restore level moves the glitch by 0.12 uV per mV. A loop left running
+rings with nodes a at 0.1 pF, as the first note describes. Reconnecting the
+top plates early takes the gap charge of nodes a to vcm, but the frozen
+loop still lets nodes a drift by 33 mV in h 2. None of these brings the
+floor to 1.0 uVpp, so no change was taken. A restore level taken from the
+n1 common mode, and a common-mode hold of nodes a that keeps them within a
+few mV over the gap, are the two fixes left, and ripple rejection stays
+listed in signoff/pending with these attempts.
+

@@ -116,9 +116,10 @@ proc rejection::judge {arguments} {
     return $misses
 }
 
+# a run that can't be read exits 2, a miss exits 1
 if {[catch {rejection::judge $argv} misses]} {
     puts stderr "[file tail $argv0]: error: $misses"
-    exit 1
+    exit 2
 }
 foreach {name value} $measure::figures {
     puts "$name = $value"

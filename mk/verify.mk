@@ -6,12 +6,22 @@ CROSSINGS_BENCHES ?= openloop noise startup closed
 CROSSINGS_CORES ?= 2
 CROSSINGS_RUNS := build/crossings
 
-.PHONY: rejection step crossings
+.PHONY: rejection rejection-gate step crossings
 
 # reads what the last signoff run left and simulates nothing
 rejection:
 	@test -d $(SIGNOFF_RUN) || { echo "rejection: no $(SIGNOFF_RUN), run 'signoff run signoff/weyra.toml' first" >&2; exit 1; }
 	$(TCLSH) meas/rejection.tcl --values $(SIGNOFF_RUN)/spec/values.csv
+
+# the own check gates only while the rejection row is listed under the tool rule.
+# otherwise that row is judged and listed by signoff itself, and only a figure
+# file that can't be read fails here.
+rejection-gate:
+	@test -d $(SIGNOFF_RUN) || { echo "rejection: no $(SIGNOFF_RUN), run 'signoff run signoff/weyra.toml' first" >&2; exit 1; }
+	@status=0; $(TCLSH) meas/rejection.tcl --values $(SIGNOFF_RUN)/spec/values.csv || status=$$?; \
+	if [ $$status -ge 2 ]; then exit 1; fi; \
+	if grep -q '^weyra:spec:rejection  tool:' signoff/pending; then exit $$status; fi; \
+	if [ $$status -ne 0 ]; then echo "rejection: gates nothing, because weyra:spec:rejection is listed in signoff/pending as unmet"; fi
 
 step: build
 	signoff sim signoff/weyra.toml step --corner tt

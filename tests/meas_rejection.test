@@ -105,5 +105,10 @@ test rejection-19 {samples of the two rows differ} -body {
     support::failure [support::run rejection.tcl --values $path --corners tt --samples 1] {*tt sample 1: ripple_off is given but not rejection*}
 } -result ok
 
+test rejection-20 {a miss exits 1, a file that can't be read exits 2} -body {
+    list [lindex [support::run rejection.tcl --values [case largest_fails]] 0] \
+        [lindex [support::run rejection.tcl --values [support::path absent.csv]] 0]
+} -result {1 2}
+
 support::cleanup
 cleanupTests
