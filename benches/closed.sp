@@ -33,6 +33,7 @@ Xdut vdd 0 inp inn out ibias clk rst_n rr_en weyra
 .save v(inp) v(inn) v(out) v(ref) i(vdd)
 .save v(xdut.xcore.n1_p) v(xdut.xcore.n1_n) v(xdut.xcore.xrrn.gc_p) v(xdut.xcore.xrrn.gc_n)
 .save v(xdut.chop1) v(xdut.chop2)
+.save v(xdut.xcore.vcm) v(xdut.integrate)
 .control
 
 * the sequencer's xspice devices would cut trtol to 1 for the whole circuit, which
@@ -49,8 +50,10 @@ let gccm = (v(xdut.xcore.xrrn.gc_p)+v(xdut.xcore.xrrn.gc_n))/2
 let idd = -i(vdd)
 let chop1 = v(xdut.chop1)
 let chop2 = v(xdut.chop2)
+let vcm = v(xdut.xcore.vcm)
+let integrate = v(xdut.integrate)
 set wr_singlescale
 set wr_vecnames
-wrdata closed.dat vdiff vout n1d n1cm gccm idd chop1 chop2
+wrdata closed.dat vdiff vout n1d n1cm gccm idd chop1 chop2 vcm integrate
 .endc
 .end

@@ -60,6 +60,7 @@ measure::main {
         off    {number {}}
         window {positive 2e-3}
         frame  {positive 40e-6}
+        gap    {positive 937.5e-9}
         gain   {positive 100}
         tone   {positive 1e3}
         amp    {positive 1e-3}
@@ -71,7 +72,7 @@ measure::main {
 
     set data [measure::read [measure::locate_file $data]]
     set time [measure::scale $data]
-    foreach name {vdiff vout n1d n1cm gccm idd chop1 chop2} {
+    foreach name {vdiff vout n1d n1cm gccm idd chop1 chop2 vcm integrate} {
         set column($name) [measure::column $data $name]
     }
 
@@ -106,6 +107,41 @@ measure::main {
         error "chop high time from [format %.6g [expr {1e3 * $at}]] ms is [format %.3g [expr {1e9 * $deviation}]] ns off $high s, more than the $jitter s allowed"
     }
 
+    # frame starts in the on-window
+    # integrate rises at the end of the gap that opens every frame, so the frame starts
+    # one gap before the edge.
+    set slack [expr {1e-3 * $frame}]
+    set level [expr {0.5 * ([tcl::mathfunc::max {*}$column(integrate)] + [tcl::mathfunc::min {*}$column(integrate)])}]
+    set starts {}
+    foreach edge [measure::crossings $time $column(integrate) $level rise] {
+        set start [expr {$edge - $gap}]
+        if {$start >= $on - $slack && $start <= $end + $slack} {
+            lappend starts $start
+        }
+    }
+    if {[llength $starts] == 0} {
+        error "integrate never rises in the on-window \[$on, $end\]"
+    }
+    if {[lindex $starts 0] - $on > $frame + $slack} {
+        error "first frame start [lindex $starts 0] lies more than a frame after the on-window starts at $on"
+    }
+    if {$end - [lindex $starts end] > $frame + $slack} {
+        error "last frame start [lindex $starts end] lies more than a frame before the on-window ends at $end"
+    }
+    foreach previous [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        if {abs($next - $previous - $frame) > $slack} {
+            error "frame starts $previous and $next are not one frame apart"
+        }
+    }
+
+    # common mode at the frame starts
+    set largest 0.0
+    foreach start $starts {
+        set distance [expr {abs([measure::interpolate $time $column(n1cm) $start] \
+            - [measure::interpolate $time $column(vcm) $start])}]
+        set largest [expr {max($largest, $distance)}]
+    }
+
     # ripple
     set ripple_on [measure::synchronous $time $column(vout) $on $window $frame]
     set ripple_off [measure::synchronous $time $column(vout) $off $window $frame]
@@ -132,6 +168,7 @@ measure::main {
     measure::figure supply_ua [expr {1e6 * [measure::mean $time $column(idd) $on $end]}]
     measure::figure n1_uv [expr {1e6 * [measure::mean $time $column(n1d) $on $end]}]
     measure::figure n1_cm_mv [expr {1e3 * [measure::interpolate $time $column(n1cm) $on]}]
+    measure::figure n1_cm_start_mv [expr {1e3 * $largest}]
     measure::figure gc_cm_mv [expr {1e3 * [measure::interpolate $time $column(gccm) $on]}]
     measure::figure chop_phase_error_ns [expr {1e9 * [lindex $worst_phase 0]}]
     measure::figure chop_high_error_ns [expr {1e9 * [lindex $worst_high 0]}]

@@ -30,24 +30,36 @@ proc chop_edges {stop frame shifts lines} {
 
 # ripple reduction is on over 1-3 ms and off over 3-5 ms. the output ripple is locked to
 # the 40 us frame and starts every frame at 0, so its step between the windows leaves
-# both averages untouched.
+# both averages untouched. integrate is low over h 0-3 of every frame, except in the
+# frames from the first to the last of held, and each edge is a 1 ns ramp. n1cm lies
+# above vcm by cm plus a frame-locked wave of 20 mV peak that is zero at the frame
+# start, and peaks lists frames whose cm differs. cm changes at mid-frame. integrate
+# crosses its mid-level halfway up the ramp, so every frame start is found 0.5 ns late,
+# where the wave has reached 1 uV.
 proc closed_data {name args} {
     set options [dict merge {
         offset -7.5e-6 gain 100.0 amp 1e-3 ripple_on 2e-3 ripple_off 0.4
         n1 12.5e-6 idd 35e-6 stop 5e-3 drop {} frame 40e-6
-        shifts {} lines {chop1 chop2}
+        shifts {} lines {chop1 chop2} cm 4e-3 peaks {40 6e-3} held {}
     } $args]
     dict with options {}
     set w [expr {2 * acos(-1) * 1e3}]
-    set names [lsearch -all -inline -not -exact {time vdiff vout n1d n1cm gccm idd chop1 chop2} $drop]
+    set names [lsearch -all -inline -not -exact {time vdiff vout n1d n1cm gccm idd chop1 chop2 vcm integrate} $drop]
 
-    # grid with both ends of every chop ramp
+    # grid with both ends of every chop and integrate ramp
     set ramp 1e-9
     set edges [chop_edges $stop $frame $shifts $lines]
     set times [support::grid $stop $frame]
+    set gap [expr {3 * $frame / 128.0}]
+    set at {}
     foreach edge $edges {
-        set at [lindex $edge 0]
-        foreach t [list $at [expr {$at + $ramp}]] {
+        lappend at [lindex $edge 0]
+    }
+    for {set k 0} {$k < round($stop / $frame)} {incr k} {
+        lappend at [expr {$k * $frame}] [expr {$k * $frame + $gap}]
+    }
+    foreach start $at {
+        foreach t [list $start [expr {$start + $ramp}]] {
             if {$t <= $stop} {
                 lappend times $t
             }
@@ -74,6 +86,17 @@ proc closed_data {name args} {
         set value(n1d) [expr {$n1 + 3e-6 * [support::wave $phase]}]
         set value(n1cm) [expr {0.6 + 10.0 * $t}]
         set value(gccm) [expr {0.9 - 20.0 * $t}]
+        set index [expr {int(floor($phase + 0.5))}]
+        set level [expr {[dict exists $peaks $index] ? [dict get $peaks $index] : $cm}]
+        set value(vcm) [expr {$value(n1cm) - $level - 20e-3 * [support::wave $phase]}]
+        set into [expr {$t - floor($phase) * $frame}]
+        if {[llength $held] && floor($phase) >= [lindex $held 0] && floor($phase) <= [lindex $held 1]} {
+            set value(integrate) 1.8
+        } elseif {$into < $gap} {
+            set value(integrate) [expr {1.8 * (1.0 - min(1.0, $into / $ramp))}]
+        } else {
+            set value(integrate) [expr {1.8 * min(1.0, ($into - $gap) / $ramp)}]
+        }
         set value(idd) [expr {$idd + 4e-6 * [support::wave $phase]}]
         foreach line {chop1 chop2} {
             lassign $state($line) at from to
@@ -95,6 +118,7 @@ set expected {
     supply_ua       {35.0 0.005}
     n1_uv           {12.5 0.005}
     n1_cm_mv        {610.0 0.001}
+    n1_cm_start_mv  {6.001 0.0002}
     gc_cm_mv        {880.0 0.001}
     chop_phase_error_ns {0.0 0.03}
     chop_high_error_ns  {0.0 0.03}
@@ -104,9 +128,9 @@ test closed-1 {known figures} -body {
     support::check [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3]] $expected
 } -result {}
 
-test closed-2 {exactly the eleven figures, nothing else} -body {
+test closed-2 {exactly the twelve figures, nothing else} -body {
     lsort [dict keys [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3]]]
-} -result {chop_high_error_ns chop_phase_error_ns gain_db gc_cm_mv n1_cm_mv n1_uv offset_uv rejection_db ripple_off_uvpp ripple_uvpp supply_ua}
+} -result {chop_high_error_ns chop_phase_error_ns gain_db gc_cm_mv n1_cm_mv n1_cm_start_mv n1_uv offset_uv rejection_db ripple_off_uvpp ripple_uvpp supply_ua}
 
 test closed-3 {windows swapped} -body {
     support::check [support::figures [support::run closed.tcl --data $reference --on 3e-3 --off 1e-3]] {
@@ -114,6 +138,7 @@ test closed-3 {windows swapped} -body {
         ripple_off_uvpp {20.0 0.02}
         rejection_db    {-46.0206 0.005}
         n1_cm_mv        {630.0 0.001}
+        n1_cm_start_mv  {4.001 0.0002}
         gc_cm_mv        {840.0 0.001}
     }
 } -result {}
@@ -217,7 +242,7 @@ test closed-19 {data path relative to the run folder} -setup {
 # grid, so their edges are read to a step and the jitter allowed is widened.
 test closed-20 {full-size file on uneven steps} -body {
     set channel [open [support::path large.dat] w]
-    puts $channel " time vdiff vout n1d n1cm gccm idd chop1 chop2"
+    puts $channel " time vdiff vout n1d n1cm gccm idd chop1 chop2 vcm integrate"
     set t 0.0
     set w [expr {2 * acos(-1) * 1e3}]
     for {set k 0} {$k < 300000} {incr k} {
@@ -225,8 +250,9 @@ test closed-20 {full-size file on uneven steps} -body {
         set h [expr {fmod($t, 40e-6) / 312.5e-9}]
         set chop1 [expr {($h >= 2 && $h < 32) || ($h >= 66 && $h < 96) ? 1.8 : 0.0}]
         set chop2 [expr {($h >= 34 && $h < 64) || $h >= 98 ? 1.8 : 0.0}]
-        puts $channel [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e" $t \
-            [expr {-3e-6 + 1e-5 * $tone}] [expr {0.1 * $tone}] 1e-6 0.6 0.9 3e-5 $chop1 $chop2]
+        set integrate [expr {$h >= 3 ? 1.8 : 0.0}]
+        puts $channel [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e" $t \
+            [expr {-3e-6 + 1e-5 * $tone}] [expr {0.1 * $tone}] 1e-6 0.6 0.9 3e-5 $chop1 $chop2 0.59 $integrate]
         set t [expr {$t + 2e-8 * (1.0 + 0.5 * sin($k * 0.37))}]
     }
     close $channel
@@ -235,9 +261,10 @@ test closed-20 {full-size file on uneven steps} -body {
         --on 1e-3 --off 3.5e-3 --jitter 100e-9]]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     list [expr {$seconds < 15.0 ? "fast" : "slow $seconds s"}] [support::check $figures {
-        offset_uv {3.0 0.01}
-        gain_db   {40.0 0.005}
-        supply_ua {30.0 0.001}
+        offset_uv      {3.0 0.01}
+        gain_db        {40.0 0.005}
+        supply_ua      {30.0 0.001}
+        n1_cm_start_mv {10.0 0.001}
     }]
 } -result {fast {}}
 
@@ -316,6 +343,46 @@ test closed-31 {garbled chop field} -body {
 
 test closed-32 {chopping period not whole in the window} -body {
     support::failure [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 --phase 11e-6] {*chopping periods in*not a whole number*}
+} -result ok
+
+# common mode at the frame starts
+# the on-window over 1-3 ms holds the frame starts of frames 25 to 75
+
+test closed-33 {largest distance at the first frame start of the window} -body {
+    set path [closed_data first.dat peaks {24 30e-3 25 9e-3 76 30e-3}]
+    support::check [support::figures [support::run closed.tcl --data $path --on 1e-3 --off 3e-3]] {
+        n1_cm_start_mv {9.001 0.0002}
+        n1_cm_mv       {610.0 0.001}
+    }
+} -result {}
+
+test closed-34 {largest distance at the last frame start of the window, n1 below vcm} -body {
+    set path [closed_data last.dat peaks {24 30e-3 75 -11e-3 76 30e-3}]
+    support::check [support::figures [support::run closed.tcl --data $path --on 1e-3 --off 3e-3]] {
+        n1_cm_start_mv {10.999 0.0002}
+    }
+} -result {}
+
+test closed-35 {shorter gap option moves the frame starts off the zero of the wave} -body {
+    support::check [support::figures [support::run closed.tcl --data $reference --on 1e-3 --off 3e-3 \
+        --gap 625e-9]] {
+        n1_cm_start_mv {6.626 0.0002}
+    }
+} -result {}
+
+test closed-36 {missing integrate column} -body {
+    set path [closed_data nointegrate.dat drop integrate stop 1e-3]
+    support::failure [support::run closed.tcl --data $path --on 0 --off 0 --window 0.4e-3] {*no column 'integrate'*}
+} -result ok
+
+test closed-37 {integrate never rises in the on-window} -body {
+    set path [closed_data held.dat held {25 75}]
+    support::failure [support::run closed.tcl --data $path --on 1e-3 --off 3e-3] {*integrate never rises in the on-window*}
+} -result ok
+
+test closed-38 {frame start missing inside the on-window} -body {
+    set path [closed_data skipped.dat held {50 50}]
+    support::failure [support::run closed.tcl --data $path --on 1e-3 --off 3e-3] {*frame starts*and*are not one frame apart*}
 } -result ok
 
 support::cleanup
