@@ -44,6 +44,36 @@ print gm1_tail_vsd gm1_pair_vsd gm1_cascode_vsd gm1_load_cascode_vds gm1_load_vd
 print gmc_tail_vsd gmc_pair_vsd gm2_tail_vsd gm2_pair_vsd gm2_sink_vds gm2_cascode_vds gm2_mirror_vsd
 print gmff_tail_vsd gmff_pair_vsd out_source_vsd out_sink_vds nodes_a_mv vcm_mv
 
+* the same at both ends of the input common mode, for meas/openloop.tcl
+let vicm_run = v(ref)
+set vicm_run = "$&vicm_run"
+foreach end 0 200
+  alterparam vicm = $end/1000
+  reset
+  op
+  let gm1_tail_vsd = v(vdd)-v(xdut.xgm1.tail)
+  let gm1_pair_vsd = v(xdut.xgm1.tail)-max(v(xdut.xgm1.d_p),v(xdut.xgm1.d_n))
+  let gm1_cascode_vsd = min(v(xdut.xgm1.d_p)-v(xdut.a_p),v(xdut.xgm1.d_n)-v(xdut.a_n))
+  let gm1_load_cascode_vds = min(v(xdut.a_p)-v(xdut.xgm1.s_p),v(xdut.a_n)-v(xdut.xgm1.s_n))
+  let gm1_load_vds = min(v(xdut.xgm1.s_p),v(xdut.xgm1.s_n))
+  let gm1_cmfb_tail_vsd = v(vdd)-v(xdut.xgm1.ct)
+  let gmc_tail_vsd = v(vdd)-v(xdut.xrrn.ctail)
+  let gmc_pair_vsd = v(xdut.xrrn.ctail)-max(v(xdut.a_p),v(xdut.a_n))
+  let gm2_tail_vsd = v(vdd)-v(xdut.xgm2.tail)
+  let gm2_pair_vsd = v(xdut.xgm2.tail)-max(v(xdut.f_p),v(xdut.f_n))
+  let gm2_sink_vds = min(v(xdut.f_p),v(xdut.f_n))
+  let gm2_cascode_vds = min(v(xdut.x)-v(xdut.f_p),v(xdut.xgm2.y)-v(xdut.f_n))
+  let gm2_mirror_vsd = v(vdd)-v(xdut.x)
+  let gmff_tail_vsd = v(vdd)-v(xdut.xgmff.tail)
+  let gmff_pair_vsd = v(xdut.xgmff.tail)-max(v(xdut.f_p),v(xdut.f_n))
+  let out_source_vsd = v(vdd)-v(out)
+  let out_sink_vds = v(out)
+  let nodes_a_mv = 1000*(v(xdut.a_p)+v(xdut.a_n))/2
+  let vcm_mv = 1000*v(xdut.vcm)
+  print gm1_tail_vsd gm1_pair_vsd gm1_cascode_vsd gm1_load_cascode_vds gm1_load_vds gm1_cmfb_tail_vsd gmc_tail_vsd gmc_pair_vsd gm2_tail_vsd gm2_pair_vsd gm2_sink_vds gm2_cascode_vds gm2_mirror_vsd gmff_tail_vsd gmff_pair_vsd out_source_vsd out_sink_vds nodes_a_mv vcm_mv > headroom_vicm{$end}.txt
+end
+alterparam vicm = $vicm_run
+
 set wr_singlescale
 set wr_vecnames
 foreach state 1 0

@@ -276,3 +276,113 @@ windows gives 0.37 to 0.92 uVpp with reduction on over six samples at
 tt, ss_cold and ff_hot, so the misplaced clock edges made most of that
 residue. The common mode of nodes a remains the next source, and a fix
 needs it within a few mV of vcm, or a restore level taken from nodes a.
+
+Review benches started outside reset
+------------------------------------
+
+The first chopped-A1 and gm1 residue benches started their sequencer sources at
+0 V, so the operating point was solved with integrate low. The hold switch of
+the gm1 common-mode loop was open, the load gates had no DC path, and the
+solver left the gm1 tail at 0.03 nA with nodes a near the supply. The device
+listing of that operating point showed it before any figure was read.
+
+Fix: the sources start in the reset state (chop1 and integrate high, chop2 and
+shuffle low, clear high for two frames), and the first shuffle comes in the
+first integrate gap.
+
+Span ratio of the chopped-A1 measure
+------------------------------------
+
+The first meas/chopped_a1.tcl took the settling ratio from the last three
+spans after the input step. At ff_hot those spans had settled to within a few
+nV, so the ratio read solver noise and gave a 633 us time constant, against
+204 us from the spans just after the step. A1 moved by less than 1%, but the
+baseline extrapolation was no longer sound.
+
+Fix: the ratio is read from the second to fourth spans after the step and
+applied to the last spans on both sides of it.
+
+Chopped first-stage gain at ff_hot
+----------------------------------
+
+The chopped A1 is 1472 at tt, 2777 at ss_cold and 534 at ff_hot
+(``make review``, chopped_a1), so ff_hot misses its budget of 900. The
+time constants (553, 949 and 204 us) all give about 22 pF on each n1 node
+with the measured gain, so the single-pole model holds and the loss is in
+the conductance at nodes a, not in C_ch.
+
+The gm1 loads (nfet_01v8_lvt, 0.6/20 um, 3.6 uA) need 0.25 to 0.28 V of
+drain voltage in this strong inversion and get 0.23 to 0.26 V. Their margin is
++24 mV at ss_cold, +3 mV at tt and -21 mV at ff_hot, where they are in triode.
+Their output conductance (1.9, 2.4 and 3.2 uS) times the NMOS cascode gain (112,
+73 and 33) sets R_a at about 59, 30 and 10 MOhm, against the 1 GOhm budget.
+With gm1 of 71.5, 58.9 and 52.4 uS, an estimated C_ch of 60 fF on the schematic and
+2.5 nS of refresh leak, gm1 / (1/R_a + 4 f_ch C_ch + G_leak) gives 2270, 1240
+and 470, close to the transient. The openloop headroom figure gm1_load_vds
+(0.23 to 0.26 V) passes the 0.15 V rule, which does not cover devices whose
+saturation voltage is above it. The CMFB sense pair of weyra_gm1 is also up to
+38 mV into triode at ff_hot. The circuit is unchanged here, and the fix
+belongs to weyra_gm1 (more room or a lower saturation voltage for the loads).
+
+Reach of gm_c at ff_hot
+-----------------------
+
+The plan's 0.6 uS for gm_c gives 120 nA at 0.2 V. The tail was expected at
+125 nA from its 1/4 um device against the 4/4 um vbp diode at 0.5 uA, which
+would have capped the reach near 125 nA, but the models give the narrower
+device about twice the current density, so it carries 249 to 254 nA. gm_c then
+falls from 0.74 uS at ss_cold to 0.54 uS at ff_hot, and the correction at
++-0.2 V is 141.8, 120.2 and 104.1 nA at ss_cold, tt and ff_hot
+(``make review``, gmc_reach). The reach at tt sits on the limit and ff_hot
+misses it by 13%. At ss_cold the tail keeps 0.151 V, equal to its saturation
+voltage, because vsh rises to 439 mV there.
+
+vcp sink out of saturation
+--------------------------
+
+The sink of the vcp branch in weyra_bias (nfet_01v8, 0.5/16 um) has 0.225 V
+across it at tt against a saturation voltage of 0.25 V, and 0.10 V against
+0.21 V at ss_cold, so it carries 231 and 157 nA instead of 250 nA. vcp still
+keeps the gm1 cascodes saturated at every corner (openloop bench), so the
+effect is a shift of vcp, not a failure.
+
+Headroom at both ends of the input common mode
+----------------------------------------------
+
+The openloop bench also solves the operating point at vicm 0 and 0.2 V and
+prints the same figures with the suffixes _vicm0 and _vicm200, together with
+the smallest tail, mirror or cascode voltage (headroom_min_v, pairs and the
+output sink left out) and the distance of nodes a from vcm
+(nodes_a_error_mv). The table is from ``make review`` (openloop, choppers
+held, rr_en low). Every tail, mirror and cascode keeps 0.151 V or more and
+nodes a stay within 18.5 mV of vcm at both ends and every corner. The input
+common mode moves only the gm1 and gm_ff tails and pairs and the output
+level. The limits are the gm_c tail at ss_cold (0.151 V) and the gm1 loads,
+whose saturation voltage lies above the 0.15 V rule (see the note on the
+chopped gain).
+
+==================== =========== =========== =========== =========== =========== ===========
+figure               tt 0        tt 0.2      ss_cold 0   ss_cold 0.2 ff_hot 0    ff_hot 0.2
+==================== =========== =========== =========== =========== =========== ===========
+gm1_tail_vsd         0.756       0.556       0.449       0.250       1.047       0.848
+gm1_pair_vsd         0.308       0.508       0.356       0.555       0.251       0.450
+gm1_cascode_vsd      0.225       0.226       0.228       0.229       0.230       0.231
+gm1_load_cascode_vds 0.258       0.257       0.357       0.356       0.189       0.189
+gm1_load_vds         0.252       0.252       0.230       0.230       0.262       0.262
+gm1_cmfb_tail_vsd    0.730       0.730       0.282       0.282       1.136       1.136
+gmc_tail_vsd         0.571       0.571       0.151       0.151       0.981       0.981
+gmc_pair_vsd         0.719       0.720       0.882       0.883       0.547       0.548
+gm2_tail_vsd         0.739       0.740       0.288       0.289       1.154       1.155
+gm2_pair_vsd         0.697       0.697       1.014       1.014       0.430       0.430
+gm2_sink_vds         0.359       0.359       0.317       0.317       0.389       0.389
+gm2_cascode_vds      0.284       0.282       0.385       0.383       0.205       0.203
+gm2_mirror_vsd       1.157       1.159       0.918       0.920       1.386       1.388
+gmff_tail_vsd        0.799       0.599       0.483       0.283       1.098       0.898
+gmff_pair_vsd        0.638       0.838       0.819       1.019       0.487       0.686
+out_source_vsd       1.301       1.100       1.122       0.922       1.480       1.279
+out_sink_vds         0.499       0.700       0.498       0.698       0.500       0.701
+nodes_a_mv           510.0       509.6       586.9       585.9       451.2       450.7
+vcm_mv               501.5       501.5       580.2       580.2       432.7       432.7
+headroom_min_v       0.225       0.226       0.151       0.151       0.189       0.189
+nodes_a_error_mv     8.5         8.1         6.6         5.7         18.5        18.0
+==================== =========== =========== =========== =========== =========== ===========

@@ -44,21 +44,32 @@ schematic at the typical corner unless the row says otherwise.
      - breaks ripple and rejection at ss_cold
      - vcm near 0.5 V, gm1 pfet_01v8 with lvt cascodes, gm2 and gm_c in
        pfet_01v8_lvt, gm_c gates at vsh.
-     - openloop prints the headroom of every tail, mirror and cascode
-       (``signoff sim signoff/weyra.toml openloop``). At tt the smallest
-       are 0.21 V across the gm1 lvt cascodes and 0.22 V across the load and
-       fold cascodes. At ss_cold the gm_c tail keeps only 0.15 V and the gm2
-       tail 0.29 V. At ff_hot nodes a sit at 619 mV against a vcm of 433 mV,
-       which leaves the gm1 cascodes 0.09 V, out of saturation. Open, listed
-       with the corners; the sweep of the Cs voltage is not run yet.
+     - gmc_reach (``make review``, which runs ``signoff sim
+       review/weyra_review.toml gmc_reach --corner tt,ss_cold,ff_hot
+       --samples 0``) sweeps the Cs voltage over +-0.2 V with nodes a on vcm
+       and 30 mV above it. The correction reaches 120.2, 141.8 and 104.1 nA
+       at tt, ss_cold and ff_hot (gm_c 0.63, 0.74 and 0.54 uS), so ff_hot
+       misses 120 nA. The tail carries 254, 251 and 249 nA and keeps 0.571,
+       0.151 and 0.982 V, which at ss_cold equals its saturation voltage.
+       The drains keep 0.26, 0.49 and 0.038 V above theirs. openloop
+       (``make review``) at vicm 0 and 0.2 V keeps every tail, mirror and
+       cascode at 0.151 V or more and nodes a within 18.5 mV of vcm at every
+       corner, but the gm1 loads are out of saturation at ff_hot (design
+       notes). Open.
    * - R4
      - Chop dead times of 625 ns leave the gm1 gates floating on their
        switch charge, worth 4 to 9 uV of offset.
      - costs offset
      - Each chopper driver latches the rising edges of chop1 and chop2 and
        makes its own break-before-make, so each phase lasts exactly 32 h.
-     - Built in weyra_gm1 and weyra_rrn. The gate-difference transient with
-       1 kOhm and 5 kOhm sources is not run yet and is listed.
+     - gm1_residue (``make review``) runs weyra_gm1 with chop phases of
+       exactly 32 h and each input on vicm through 1 or 5 kOhm. With 1 kOhm
+       at inp and 5 kOhm at inn the mean gate difference is -0.168 uV in the
+       phase where inp drives g_p and +0.167 uV in the other, so the input
+       offset is -0.17 uV at tt, -0.11 uV at ss_cold and -0.23 uV at ff_hot.
+       The edges peak at 292, 167 and 422 uV. Matched sources leave below
+       1e-9 uV and swapped sources reverse the sign. The closed offset on the
+       extracted core is not run yet.
    * - R5
      - In reset, n1 and the gm_c gates had no DC path, and n1 started near
        mid-supply, where the gm2 pair is off at ss_cold.
@@ -131,7 +142,14 @@ schematic at the typical corner unless the row says otherwise.
      - A1 of 1000 does not hold at 85 C, and no run shows the chopped A1.
      - eats offset margin
      - Chopped A1 from a transient, C_ch from the extraction.
-     - Not run yet. The extraction of weyra_gm1 puts 38 fF on each node a.
+     - chopped_a1 (``make review``) holds the output at 0.9 V, runs the
+       sequencer phases from ideal sources and steps the input by 5 uV at a
+       chop1 edge. The settled change of the mean n1 difference gives A1 of
+       1472 at tt, 2777 at ss_cold and 534 at ff_hot, against 1000 and 900,
+       with time constants of 553, 949 and 204 us. Missed at ff_hot, where
+       the gm1 loads set R_a (design notes). These are schematic figures.
+       The extraction of weyra_gm1 puts 38 fF on each node a, which is not
+       simulated yet.
    * - R13
      - The closed run missed its CPU limit, and the pulse clock holds most
        time points.

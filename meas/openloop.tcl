@@ -32,9 +32,61 @@ proc state {path} {
         pm_deg [expr {180.0 + $at_ugf}] a1_db [lindex $a1 0]]
 }
 
+# headroom at one input common mode, written by the deck as name = value lines.
+# the file name carries the suffix of its figures (headroom_vicm0.txt gives _vicm0).
+# pairs and the output sink are left out of the smallest headroom, because their
+# room follows the signal rather than a bias.
+proc headroom {path} {
+    set path [measure::locate_file $path]
+    if {![regexp {^headroom_(\w+)\.txt$} [file tail $path] -> suffix]} {
+        error "$path: name is not headroom_SUFFIX.txt"
+    }
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set figures {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^\\s*(\\w+)\\s*=\\s*($measure::number)\\s*\$" $line -> name value]} {
+            error "$path: line $lineno: not 'name = number': '[string trim $line]'"
+        }
+        dict set figures $name $value
+    }
+    foreach name {nodes_a_mv vcm_mv} {
+        if {![dict exists $figures $name]} {
+            error "$path: no figure $name"
+        }
+    }
+    set room {}
+    dict for {name value} $figures {
+        if {[regexp {_(vsd|vds)$} $name] && ![regexp {_pair_vsd$} $name] && $name ne "out_sink_vds"} {
+            lappend room $value
+        }
+    }
+    if {[llength $room] == 0} {
+        error "$path: no tail, mirror or cascode figure"
+    }
+
+    dict for {name value} $figures {
+        measure::figure ${name}_$suffix $value
+    }
+    measure::figure headroom_min_v_$suffix [tcl::mathfunc::min {*}$room]
+    measure::figure nodes_a_error_mv_$suffix \
+        [expr {abs([dict get $figures nodes_a_mv] - [dict get $figures vcm_mv])}]
+}
+
 measure::main {
     set options [measure::options $argv {
         data {files {}}
+        headroom {files none}
     }]
 
     set states [lmap path [dict get $options data] {state $path}]
@@ -49,5 +101,8 @@ measure::main {
         foreach name $names {
             measure::figure ${name}_s$index [dict get $s $name]
         }
+    }
+    foreach path [dict get $options headroom] {
+        headroom $path
     }
 }

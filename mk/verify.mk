@@ -6,7 +6,13 @@ CROSSINGS_BENCHES ?= openloop noise startup closed
 CROSSINGS_CORES ?= 2
 CROSSINGS_RUNS := build/crossings
 
-.PHONY: rejection step crossings
+REVIEW_CONFIG := review/weyra_review.toml
+REVIEW_BENCHES ?= gmc_reach gm1_residue chopped_a1 openloop
+REVIEW_CORNERS ?= tt,ss_cold,ff_hot
+REVIEW_CORES ?= 3
+REVIEW_RUNS := build/review
+
+.PHONY: rejection step crossings review
 
 # reads what the last signoff run left and simulates nothing
 rejection:
@@ -32,3 +38,11 @@ crossings: build
 	done; done
 	$(TCLSH) crossings/document.tcl --runs $(CROSSINGS_RUNS) --config $(CROSSINGS_CONFIG) \
 	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst
+
+# the design review's runs, one folder per bench, so a failing bench keeps the others
+review: build
+	@status=0; for bench in $(REVIEW_BENCHES); do \
+	  command="signoff sim $(REVIEW_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$$bench"; \
+	  echo "$$command"; \
+	  $$command || status=1; \
+	done; exit $$status

@@ -125,5 +125,60 @@ test openloop-12 {zero frequency} -body {
     support::failure [support::run openloop.tcl --data $path] {*lowest frequency 0* not positive*}
 } -result ok
 
+# headroom files as the deck prints them
+proc headroom_file {name figures} {
+    set text ""
+    foreach {figure value} $figures {
+        append text [format "%s = %e\n" $figure $value]
+    }
+    return [support::write_text $name $text]
+}
+
+set low_end {gm1_tail_vsd 0.31 gm1_pair_vsd 0.05 gm1_cascode_vsd 0.19 gm2_mirror_vsd 0.42
+    out_sink_vds 0.02 nodes_a_mv 463.0 vcm_mv 441.0}
+set high_end {gm1_tail_vsd 0.17 gm1_pair_vsd 0.22 gm1_cascode_vsd 0.21 gm2_mirror_vsd 0.42
+    out_sink_vds 0.7 nodes_a_mv 430.0 vcm_mv 441.0}
+
+test openloop-13 {headroom at both ends, figures suffixed by the file name} -body {
+    set zero [headroom_file headroom_vicm0.txt $low_end]
+    set top [headroom_file headroom_vicm200.txt $high_end]
+    set figures [support::figures [support::run openloop.tcl --data $fast --headroom $zero --headroom $top]]
+    list [support::check $figures $fast_expected] \
+        [support::check $figures {gm1_tail_vsd_vicm0 {0.31 1e-6} gm1_pair_vsd_vicm0 {0.05 1e-6}
+            vcm_mv_vicm200 {441.0 1e-6} gm1_tail_vsd_vicm200 {0.17 1e-6}}] \
+        [support::check $figures {headroom_min_v_vicm0 {0.19 1e-6} nodes_a_error_mv_vicm0 {22.0 1e-6}
+            headroom_min_v_vicm200 {0.17 1e-6} nodes_a_error_mv_vicm200 {11.0 1e-6}}]
+} -result {{} {} {}}
+
+test openloop-14 {pairs and the output sink stay out of the smallest headroom} -body {
+    set zero [headroom_file headroom_vicm0.txt $low_end]
+    set figures [support::figures [support::run openloop.tcl --data $fast --headroom $zero]]
+    dict get $figures headroom_min_v_vicm0
+} -result 0.19
+
+test openloop-15 {headroom file without vcm} -body {
+    set path [headroom_file headroom_vicm0.txt {gm1_tail_vsd 0.31 nodes_a_mv 463.0}]
+    support::failure [support::run openloop.tcl --data $fast --headroom $path] {*headroom_vicm0.txt: no figure vcm_mv*}
+} -result ok
+
+test openloop-16 {headroom file without a tail, mirror or cascode} -body {
+    set path [headroom_file headroom_vicm0.txt {gm1_pair_vsd 0.2 nodes_a_mv 463.0 vcm_mv 441.0}]
+    support::failure [support::run openloop.tcl --data $fast --headroom $path] {*no tail, mirror or cascode figure*}
+} -result ok
+
+test openloop-17 {headroom file named without a suffix} -body {
+    set path [headroom_file headroom.txt $low_end]
+    support::failure [support::run openloop.tcl --data $fast --headroom $path] {*headroom.txt: name is not headroom_SUFFIX.txt*}
+} -result ok
+
+test openloop-18 {garbled headroom line} -body {
+    set path [support::write_text headroom_vicm0.txt "gm1_tail_vsd = 3.1e-01\nvcm_mv = 4.4O\n"]
+    support::failure [support::run openloop.tcl --data $fast --headroom $path] {*line 2: not 'name = number'*}
+} -result ok
+
+test openloop-19 {missing headroom file} -body {
+    support::failure [support::run openloop.tcl --data $fast --headroom [support::path headroom_absent.txt]] {*headroom_absent.txt: no such file*}
+} -result ok
+
 support::cleanup
 cleanupTests

@@ -42,6 +42,7 @@ Figures that miss, rows that are not built yet (the corners, the drawn core, the
 ```
 make          # netlists, sequencer, and the closed-loop bench at typical
 make check    # every test and sign-off, then the pending list
+make review   # the design review runs outside CI
 ```
 
 `make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
@@ -75,5 +76,6 @@ The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim
 | benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup |
 | meas/ | Tcl measurement scripts, tested by tests/*.test |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
+| review/ | the configuration of the design review runs, which CI does not run |
 | tests/faults/ | planted faults, applied by signoff to a copy |
 | doc/ | design review and design notes |
