@@ -324,6 +324,22 @@ saturation voltage is above it. The CMFB sense pair of weyra_gm1 is also up to
 38 mV into triode at ff_hot. The circuit is unchanged here, and the fix
 belongs to weyra_gm1 (more room or a lower saturation voltage for the loads).
 
+Chopped first-stage gain on the drawn core
+------------------------------------------
+
+With the extracted weyra_gm1 and weyra_rrn the chopped A1 falls to 612 at tt,
+898 at ss_cold and 325 at ff_hot (``make review``, chopped_a1 on the drawn
+core), with time constants of 234, 311 and 129 us, so about 22 pF on each n1
+node as on the schematic. The conductance gm1 / A1 rises by 54 to 63 nS over
+the schematic at every corner, which at 4 f_ch is 0.27 to 0.31 pF more on the
+chopped side. The extraction of weyra_rrn puts 182 fF from one plate of each
+Cs to the substrate and 27 fF from the other, and 0.98 pF between the plates,
+which only adds to Cs. With the 38 fF of wiring on each node a in weyra_gm1,
+C_ch comes to about 0.3 pF against its budget of 0.21 pF. Both plates lie on
+the chopped side, so the plate orientation alone cannot remove the 182 fF. The
+miss at tt comes from C_ch and the one at ff_hot from C_ch and the gm1 loads
+together.
+
 Reach of gm_c at ff_hot
 -----------------------
 

@@ -7,7 +7,9 @@ CROSSINGS_CORES ?= 2
 CROSSINGS_RUNS := build/crossings
 
 REVIEW_CONFIG := review/weyra_review.toml
+REVIEW_DRAWN_CONFIG := review/weyra_review_drawn.toml
 REVIEW_BENCHES ?= gmc_reach gm1_residue chopped_a1 openloop
+REVIEW_DRAWN_BENCHES ?= chopped_a1
 REVIEW_CORNERS ?= tt,ss_cold,ff_hot
 REVIEW_CORES ?= 3
 REVIEW_RUNS := build/review
@@ -39,10 +41,16 @@ crossings: build
 	$(TCLSH) crossings/document.tcl --runs $(CROSSINGS_RUNS) --config $(CROSSINGS_CONFIG) \
 	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst
 
-# the design review's runs, one folder per bench, so a failing bench keeps the others
+# the design review's runs, on the schematics and then on the drawn core, one folder
+# per bench, so a failing bench keeps the others
 review: build
 	@status=0; for bench in $(REVIEW_BENCHES); do \
 	  command="signoff sim $(REVIEW_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$$bench"; \
+	  echo "$$command"; \
+	  $$command || status=1; \
+	done; \
+	for bench in $(REVIEW_DRAWN_BENCHES); do \
+	  command="signoff sim $(REVIEW_DRAWN_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$${bench}_drawn"; \
 	  echo "$$command"; \
 	  $$command || status=1; \
 	done; exit $$status
