@@ -508,3 +508,27 @@ vcm_mv               501.5       501.5       580.2       580.2       432.7      
 headroom_min_v       0.225       0.226       0.151       0.151       0.189       0.189
 nodes_a_error_mv     8.5         8.1         6.6         5.7         18.5        18.0
 ==================== =========== =========== =========== =========== =========== ===========
+
+Nodes a above vcm
+-----------------
+
+The common mode of nodes a sits 10.5, 9.8 and 13.9 mV above vcm at tt,
+ss_cold and ff_hot on the extracted core, and the n1 common mode settles on
+it, which makes the input-step row miss at ff_hot. An operating point of
+the openloop deck on the extracted netlists shows the cause. The gm_c tail
+(1/4 um) carries 254 nA, twice its nominal share of the 4/4 unit, because
+the kit's model gives the narrow device about twice the current density.
+That current enters nodes a, so the loads must sink 3.60 uA on each side
+against 3.47 uA from gm1, and the common-mode loop can only get the extra
+10 nA from an imbalance of its sense pair, about 10 mV.
+
+Giving the loop's tail unit the gm_c share (ct 3.7% stronger) removes the
+offset. Because ct is one finger of the tail array, the test copies added
+a trim device beside it. Two pfet_01v8 of 0.42/17 in series gave -0.7,
+-2.5 and 2.1 mV at tt, ss_cold and ff_hot, and one pfet_01v8_hvt of 0.42/14
+would give about -0.2, 3.4 and -1.8 mV. A copy with the ct finger itself
+widened to 4.25 um (0.6, 2.9 and 0.8 mV) made the step bench at ff_hot
+settle within 10 mV after 6 frames and rest 0.9 mV from vcm. These were ngspice runs on copies of the
+openloop and step decks that ``signoff sim`` writes, with the device added to
+the extracted netlist. The trim is not drawn yet, so the circuit is
+unchanged and the rows stay listed.

@@ -116,28 +116,40 @@ schematic at the typical corner unless the row says otherwise.
        four edge glitches of 0.5 uV already make 1.0 uVpp.
      - breaks rejection
      - Floor of 1.0 uVpp at every corner, no glitch above 0.3 uV.
-     - The closed bench with the sine clock gives 0.56 uVpp at tt with no
-       mismatch and 2.5 uVpp at ff_hot (``signoff sim signoff/weyra.toml
-       closed``, before the cross-join). With the cross-join a 3 ms test
-       copy shows one glitch at the return of Cs, traced to the plate
-       parasitics and the common mode of nodes a (design notes). Open.
+     - With weyra_gm1 and weyra_rrn extracted and no mismatch, closed gives
+       1.57, 1.31 and 1.18 uVpp at tt, ss_cold and ff_hot (``signoff sim
+       signoff/weyra.toml closed --corner CORNER --samples 0``). The glitch
+       at h 3 (-2.4 uV on a fine grid) comes from the common mode of nodes a,
+       which drops by up to 80 mV while its loop is frozen in the gap, and
+       from the plate parasitics restored to vcm while n1 rests about 20 mV
+       above it. Six test copies are in the design notes. Open, listed.
    * - R10
      - signoff judges rejection on every sample and cannot pick the sample
        with the largest loop-off ripple.
      - can hide the specification's sample
      - An own check picks that sample per corner from the sign-off figures.
-     - Not built yet. No sample is listed as a tool case.
+     - ``make rejection`` (meas/rejection.tcl, 20 tcltest cases) reads
+       spec/values.csv of the last ``signoff run``, takes the sample with the
+       largest ripple_off_uvpp at each corner and fails below 40 dB or on a
+       missing sample. ``make check`` runs it after sign-off. It gates CI
+       while the rejection row is listed under the tool rule, and a figure
+       file that can't be read always fails.
    * - R11
      - A passive switched-capacitor CMFB on n1 ties its leak to its time
        constant.
      - breaks offset or common mode
      - Cross-joined plates before the shuffle clear the common mode of the
        Cs pair with no differential leak.
-     - Built in weyra_rrn. On sample 4 at tt the n1 common mode at the
-       frame starts moved from 105 to 142 mV above vcm to 11 to 32 mV, and
-       the gm_c gate common mode stays within 0.5 mV (3 ms test copy of
-       closed). The remaining distance follows the common-mode offset of
-       nodes a. Open.
+     - Built in weyra_rrn. closed prints n1_cm_start_mv, 20.4 mV at tt on
+       the extracted core (``signoff sim signoff/weyra.toml closed --corner
+       tt --samples 0``): the common mode rests on nodes a, about 10 mV above
+       vcm, plus about 10 mV of the output swing. After the input step it
+       settles within 10 mV in 8 frames at tt on the schematic and rests
+       13.8 mV away at ff_hot on the extracted core. The offset of nodes a
+       is the gm_c tail current (254 nA) that the common-mode loop must sink.
+       A test copy with a trim device beside the loop's tail puts nodes a
+       within 3 mV of vcm at every corner and gives 6 frames at ff_hot. Open,
+       listed.
    * - R12
      - A1 of 1000 does not hold at 85 C, and no run shows the chopped A1.
      - eats offset margin
@@ -159,9 +171,10 @@ schematic at the typical corner unless the row says otherwise.
      - Sine clock once every chopper phase is shown to last exactly 32 h,
        shorter settling.
      - The closed bench runs a sine clock whose crossings are marked, and
-       prints chop_phase_error_ns (below 0.0001 ns at every corner, against
-       8.6 ns with the pulse clock). A run takes 194 to 206 CPU seconds on
-       the schematic; the extracted core is not simulated yet.
+       prints chop_phase_error_ns (below 0.0001 ns at every corner). On the
+       extracted core KLU and trtol 7 bring a run to 247 to 254 CPU seconds
+       at every corner (``signoff sim signoff/weyra.toml closed --corner
+       CORNER --samples 0``, rusage in the deck). Met.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the
@@ -176,11 +189,16 @@ schematic at the typical corner unless the row says otherwise.
        mode of n1 and Cs, which can starve gm_c at ff_hot for milliseconds.
      - breaks ripple after a step
      - A common-mode control of n1 that settles within a few frames.
-     - Seen at start-up (n1_cm_mv above). Not fixed, listed.
+     - The step bench (``signoff sim signoff/weyra.toml step``) steps the
+       input by 10 mV after start-up and prints the ripple after the step and
+       the frames until the n1 common mode stays within 10 mV of vcm. Ripple
+       after the step is 0.70 uV at tt (schematic) and 1.20 uV at ff_hot
+       (extracted). The common mode falls by about 0.55 a frame and rests on
+       nodes a, so the row misses at ff_hot (see R11). Listed.
    * - S3
      - No closed run is assigned the extracted core, so the offset row could
        pass on the schematic alone.
      - hides a binding miss
      - closed.offset_uv is taken with the extracted weyra_gm1 and weyra_rrn.
-     - The core is not drawn yet. The offset row is listed as pending until
-       it is, and its schematic figure is printed beside it.
+     - closed.offset_uv is judged on the extracted weyra_gm1 and weyra_rrn
+       over six samples at every corner in the sign-off run of ``.ci/run``.

@@ -99,6 +99,7 @@ device tgp pfet_01v8 0.5 0.15 1 viagl 100 viagr 100
 device tgn nfet_01v8 0.5 0.15 1 viagl 100 viagr 100
 device pair pfet_01v8 10 2.5 10 viagb 100
 device tail pfet_01v8 4 4 7 m 3 viagt 100
+device trim pfet_01v8_hvt 0.42 14 1 viagt 100
 device pcas pfet_01v8_lvt 10 1 2 viagb 100
 device ncas nfet_01v8 2 1 2 viagt 100
 set load_length 10
@@ -317,6 +318,16 @@ foreach j {0 1 2 3 4 5 6} low {vdd vbp vbp vbp vbp vbp tail} high {vdd vbp vbp v
 }
 drop vdd -1.0 [expr {$ytail + [geo tail ry]}] top
 tie vdd $xvdd top
+
+# trim source beside the tail, turned upright in the free column right of it
+# the source strip joins the ring under the end of the gate contact
+set xtrim 20.0
+place trim $xtrim $ytail 90
+set ystrip [expr {[geo trim dx]/2.0}]
+drop ct $xtrim [expr {$ytail + $ystrip}] top
+rect m1 [expr {$xtrim - 0.21}] [expr {$ytail - $ystrip - 0.47}] [expr {$xtrim + 1.155}] [expr {$ytail - $ystrip - 0.115}]
+drop vdd [expr {$xtrim + 1.04}] [expr {$ytail + $ystrip - 0.4}] top
+drop vbp [expr {$xtrim + 0.53}] $ytail top
 
 # cascodes, right side mirrored
 set ypc 78.4

@@ -248,6 +248,10 @@ N 2400 2210 2400 2190 {lab=cmfb}
 N 2360 2240 2340 2240 {lab=vcn}
 N 2400 2270 2400 2290 {lab=cmfb_d}
 N 2400 2240 2520 2240 {lab=vss}
+N 2060 1890 2060 1870 {lab=vdd}
+N 2020 1920 2000 1920 {lab=vbp}
+N 2060 1950 2060 1970 {lab=ct}
+N 2060 1920 2180 1920 {lab=vdd}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/opin.sym} -300 80 0 0 {name=p3 lab=inp sim_pinnumber=3}
@@ -1390,3 +1394,24 @@ C {devices/lab_pin.sym} 2340 2240 0 0 {name=l232 lab=vcn}
 C {devices/lab_pin.sym} 2400 2290 0 1 {name=l233 lab=cmfb_d}
 C {devices/lab_pin.sym} 2520 2240 0 1 {name=l234 lab=vss}
 T {cascodes give the diodes the load drain voltage} 2040 2010 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2040 1920 0 0 {name=M57
+W=0.42
+L=14
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1870 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 2000 1920 0 0 {name=l236 lab=vbp}
+C {devices/lab_pin.sym} 2060 1970 0 1 {name=l237 lab=ct}
+C {devices/lab_pin.sym} 2180 1920 0 1 {name=l238 lab=vdd}
+T {gm_c tail share, holds nodes a on vcm} 2040 1690 0 0 0.25 0.25 {layer=8}
