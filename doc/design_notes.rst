@@ -378,10 +378,9 @@ The restore level moves the glitch by 0.12 uV per mV. A loop left running
 rings with nodes a at 0.1 pF, as the first note describes. Reconnecting the
 top plates early takes the gap charge of nodes a to vcm, but the frozen
 loop still lets nodes a drift by 33 mV in h 2. None of these brings the
-floor to 1.0 uVpp, so no change was taken. A restore level taken from the
-n1 common mode, and a common-mode hold of nodes a that keeps them within a
-few mV over the gap, are the two fixes left, and ripple rejection stays
-listed in signoff/pending with these attempts.
+floor to 1.0 uVpp, so none was taken. The trim under "Nodes a above vcm", which puts
+nodes a on vcm, lowers ripple_uvpp at tt from 1.57 to 0.90 uVpp. A common-mode hold of nodes a that keeps them within a few mV over the gap
+is the fix left for the glitch itself.
 
 Review benches started outside reset
 ------------------------------------
@@ -522,13 +521,15 @@ That current enters nodes a, so the loads must sink 3.60 uA on each side
 against 3.47 uA from gm1, and the common-mode loop can only get the extra
 10 nA from an imbalance of its sense pair, about 10 mV.
 
-Giving the loop's tail unit the gm_c share (ct 3.7% stronger) removes the
-offset. Because ct is one finger of the tail array, the test copies added
-a trim device beside it. Two pfet_01v8 of 0.42/17 in series gave -0.7,
--2.5 and 2.1 mV at tt, ss_cold and ff_hot, and one pfet_01v8_hvt of 0.42/14
-would give about -0.2, 3.4 and -1.8 mV. A copy with the ct finger itself
-widened to 4.25 um (0.6, 2.9 and 0.8 mV) made the step bench at ff_hot
-settle within 10 mV after 6 frames and rest 0.9 mV from vcm. These were ngspice runs on copies of the
-openloop and step decks that ``signoff sim`` writes, with the device added to
-the extracted netlist. The trim is not drawn yet, so the circuit is
-unchanged and the rows stay listed.
+Fix: the loop's tail gets the gm_c share from a trim device beside it
+(M57, pfet_01v8_hvt 0.42/14 from vdd, gate vbp), because ct is one finger of
+the tail array and can't be widened alone. An operating point of the
+openloop deck on the extracted netlists then puts nodes a -0.5, 3.5 and
+-2.0 mV from vcm at tt, ss_cold and ff_hot. Two pfet_01v8 of 0.42/17 in
+series would give -0.7, -2.5 and 2.1 mV, but take two devices and a node
+more, and a single pfet_01v8 of 0.42 um overshoots at any length the kit
+models. The trim is drawn upright right of the tail array. With it, the step
+bench at ff_hot settles within 10 mV after 5 frames and rests 2.1 mV from
+vcm (``signoff sim signoff/weyra.toml step --corner ff_hot``), and closed at
+tt gives 0.90 uVpp with no mismatch (was 1.57) and n1_cm_start_mv of
+10.7 mV (was 20.4), the rest being the output swing that Cm1 couples in.

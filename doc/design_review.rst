@@ -122,7 +122,9 @@ schematic at the typical corner unless the row says otherwise.
        at h 3 (-2.4 uV on a fine grid) comes from the common mode of nodes a,
        which drops by up to 80 mV while its loop is frozen in the gap, and
        from the plate parasitics restored to vcm while n1 rests about 20 mV
-       above it. Six test copies are in the design notes. Open, listed.
+       above it. Six test copies are in the design notes. With nodes a
+       trimmed onto vcm (R11) the floor is 0.90 uVpp at tt and 1.36 uVpp at
+       ff_hot. Open, listed with rejection.
    * - R10
      - signoff judges rejection on every sample and cannot pick the sample
        with the largest loop-off ripple.
@@ -140,16 +142,16 @@ schematic at the typical corner unless the row says otherwise.
      - breaks offset or common mode
      - Cross-joined plates before the shuffle clear the common mode of the
        Cs pair with no differential leak.
-     - Built in weyra_rrn. closed prints n1_cm_start_mv, 20.4 mV at tt on
-       the extracted core (``signoff sim signoff/weyra.toml closed --corner
-       tt --samples 0``): the common mode rests on nodes a, about 10 mV above
-       vcm, plus about 10 mV of the output swing. After the input step it
-       settles within 10 mV in 8 frames at tt on the schematic and rests
-       13.8 mV away at ff_hot on the extracted core. The offset of nodes a
-       is the gm_c tail current (254 nA) that the common-mode loop must sink.
-       A test copy with a trim device beside the loop's tail puts nodes a
-       within 3 mV of vcm at every corner and gives 6 frames at ff_hot. Open,
-       listed.
+     - Built in weyra_rrn. closed prints n1_cm_start_mv (``signoff sim
+       signoff/weyra.toml closed --corner CORNER --samples 0``, extracted
+       core). The common mode rests on nodes a, which sat about 10 mV above
+       vcm because the common-mode loop had to sink the gm_c tail current
+       (254 nA). A trim device beside the loop's tail (M57) now puts nodes a
+       within 3.5 mV of vcm at every corner, and n1_cm_start_mv fell from
+       20.4 to 10.7 mV at tt (12.3 mV at ff_hot). The rest is the output
+       swing that Cm1 couples in. After the input step the common mode is
+       within 10 mV in 5, 8 and 5 frames at tt, ss_cold and ff_hot. Open,
+       listed for the frame starts of closed.
    * - R12
      - A1 of 1000 does not hold at 85 C, and no run shows the chopped A1.
      - eats offset margin
@@ -192,9 +194,9 @@ schematic at the typical corner unless the row says otherwise.
      - The step bench (``signoff sim signoff/weyra.toml step``) steps the
        input by 10 mV after start-up and prints the ripple after the step and
        the frames until the n1 common mode stays within 10 mV of vcm. Ripple
-       after the step is 0.70 uV at tt (schematic) and 1.20 uV at ff_hot
-       (extracted). The common mode falls by about 0.55 a frame and rests on
-       nodes a, so the row misses at ff_hot (see R11). Listed.
+       after the step is 0.99, 0.86 and 1.46 uV at tt, ss_cold and ff_hot,
+       and the common mode is within 10 mV after 5, 8 and 5 frames
+       (extracted core). Met.
    * - S3
      - No closed run is assigned the extracted core, so the offset row could
        pass on the schematic alone.
