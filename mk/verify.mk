@@ -21,6 +21,7 @@ step: build
 crossings: build
 	@rm -rf $(CROSSINGS_RUNS)
 	@mkdir -p $(CROSSINGS_RUNS)
+	@git describe --always --dirty --abbrev=7 > $(CROSSINGS_RUNS)/commit
 	@for crossing in $(CROSSINGS); do for bench in $(CROSSINGS_BENCHES); do \
 	  run=$(CROSSINGS_RUNS)/$$bench.$$crossing; \
 	  command="signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$crossing --samples 0 -j $(CROSSINGS_CORES) --out $$run"; \
@@ -31,4 +32,5 @@ crossings: build
 	  echo $$(($$(date +%s) - start)) > $$run.seconds; \
 	done; done
 	$(TCLSH) crossings/document.tcl --runs $(CROSSINGS_RUNS) --config $(CROSSINGS_CONFIG) \
-	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst
+	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst \
+	  --command "make crossings CROSSINGS_CORES=$(CROSSINGS_CORES)"

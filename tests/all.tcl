@@ -2,9 +2,9 @@
 # line is counted here. a missing summary or a skipped test counts as a failure.
 
 set here [file dirname [file normalize [info script]]]
-set files [lsort [glob -nocomplain -directory $here meas*.test]]
+set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $files] == 0} {
-    puts stderr "no meas*.test files in $here"
+    puts stderr "no .test files in $here"
     exit 1
 }
 
