@@ -39,6 +39,7 @@ step: build
 crossings: build
 	@rm -rf $(CROSSINGS_RUNS)
 	@mkdir -p $(CROSSINGS_RUNS)
+	@git describe --always --dirty --abbrev=7 > $(CROSSINGS_RUNS)/commit
 	@for crossing in $(CROSSINGS); do for bench in $(CROSSINGS_BENCHES); do \
 	  run=$(CROSSINGS_RUNS)/$$bench.$$crossing; \
 	  command="signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$crossing --samples 0 -j $(CROSSINGS_CORES) --out $$run"; \
@@ -49,13 +50,14 @@ crossings: build
 	  echo $$(($$(date +%s) - start)) > $$run.seconds; \
 	done; done
 	$(TCLSH) crossings/document.tcl --runs $(CROSSINGS_RUNS) --config $(CROSSINGS_CONFIG) \
-	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst
+	  --crossings "$(CROSSINGS)" --benches "$(CROSSINGS_BENCHES)" --out doc/crossings.rst \
+	  --command "make crossings CROSSINGS_CORES=$(CROSSINGS_CORES)"
 
 # the design review's runs, on the schematics and then on the drawn core, one folder
 # per bench, so a failing bench keeps the others
 review: build
 	@status=0; for bench in $(REVIEW_BENCHES); do \
-	  command="signoff sim $(REVIEW_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$$bench"; \
+	  command="signoff sim $(REVIEW_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 --schematic -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$$bench"; \
 	  echo "$$command"; \
 	  $$command || status=1; \
 	done; \
