@@ -22,10 +22,12 @@ schematic at the typical corner unless the row says otherwise.
      - breaks rejection
      - Floor budget of 1.5 uV, itemised. The closed bench prints
        ripple_off_uvpp beside rejection_db.
-     - closed (``signoff run signoff/weyra.toml``): floor 0.67 uVpp at tt
-       with no mismatch. The sample with the largest loop-off ripple gives
-       28.8 dB at tt (323 uVpp off, 11.7 on), 49.1 dB at ss_cold and 26.6 dB
-       at ff_hot. Open, in signoff/pending.
+     - closed in the sign-off run of ``.ci/run`` at 081896e (extracted
+       weyra_gm1 and weyra_rrn, six samples): the sample with the largest
+       loop-off ripple gives 44.6 dB at tt (382 uVpp off, 2.24 on), 48.5 dB
+       at ss_cold and 41.3 dB at ff_hot. 10 of 18 samples meet 40 dB. The
+       floor with no mismatch is 0.90, 0.83 and 1.36 uVpp (R9). Open, in
+       signoff/pending.
    * - R2
      - The output chopper swaps the chopped-side capacitance between n1_p
        and n1_n, so the first-stage gain after chopping was 150 to 1350 and
@@ -135,7 +137,9 @@ schematic at the typical corner unless the row says otherwise.
        largest ripple_off_uvpp at each corner and fails below 40 dB or on a
        missing sample. ``make check`` runs it after sign-off. It gates CI
        while the rejection row is listed under the tool rule, and a figure
-       file that can't be read always fails.
+       file that can't be read always fails. In ``.ci/run`` at 081896e it
+       picks samples 2, 2 and 4 at tt, ss_cold and ff_hot, which give 44.6,
+       48.5 and 41.3 dB.
    * - R11
      - A passive switched-capacitor CMFB on n1 ties its leak to its time
        constant.
@@ -185,7 +189,10 @@ schematic at the typical corner unless the row says otherwise.
      - The sample with the largest loop-off ripple at each corner is never
        listed as a tool case. Another may be, only with loop-off ripple
        below 150 uV and ripple on at most 1.5 uV.
-     - No seed is listed as a tool case. The rejection row stands unmet.
+     - No seed is listed as a tool case. Six of the eight misses of the
+       sign-off run at 081896e would qualify, but ff_hot samples 1 and 5
+       have 1.73 and 1.97 uVpp with reduction on, so the rejection row
+       stands unmet.
    * - S2
      - An output step couples through Cm1 into n1_n and shifts the common
        mode of n1 and Cs, which can starve gm_c at ff_hot for milliseconds.
@@ -203,4 +210,5 @@ schematic at the typical corner unless the row says otherwise.
      - hides a binding miss
      - closed.offset_uv is taken with the extracted weyra_gm1 and weyra_rrn.
      - closed.offset_uv is judged on the extracted weyra_gm1 and weyra_rrn
-       over six samples at every corner in the sign-off run of ``.ci/run``.
+       over six samples at every corner in the sign-off run of ``.ci/run``
+       at 081896e: 0.10 to 4.81 uV against 15 uV. Met.

@@ -11,31 +11,37 @@ Weyra is a microwatt chopper-stabilized amplifier for SKY130 with AC-coupled rip
 
 ## Results
 
-Release 0.1 is the whole amplifier at transistor level, working at the typical corner. All figures below are from one run of `signoff run signoff/weyra.toml` on the schematics (no block is drawn yet). Rows with samples use six fixed-seed mismatch samples. The tt column is the typical corner; the last column covers tt, ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
+Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl, pass DRC and LVS in their own configurations, and every amplifier bench simulates their extracted netlists (capacitance only) with the other blocks as schematics. All figures below come from the `signoff run signoff/weyra.toml` inside `.ci/run` on a clean clone at commit 081896e. Rows with samples use six fixed-seed mismatch samples at each corner. ss_cold is 1.62 V and -40 C with res and cap high, ff_hot 1.98 V and 85 C with res and cap low.
 
-| row | limit | tt | tt, ss_cold, ff_hot | status |
-|---|---|---|---|---|
-| input offset (offset_uv) | 15 uV or less | 0.14 to 1.17 uV | 0.14 to 2.94 uV | met on the schematic; the extracted core is not drawn yet |
-| ripple, input-referred (ripple_uvpp) | 60 uVpp or less | 0.62 to 12.5 uVpp | 0.62 to 20.8 uVpp | met |
-| ripple rejection (rejection_db) | 40 dB or more | 19.1 to 28.8 dB | 6.9 to 49.1 dB | missed, listed |
-| rejection on the sample with the largest loop-off ripple | 40 dB or more | 28.8 dB (323 uVpp off) | 26.6 to 49.1 dB | missed at tt and ff_hot |
-| noise at 50 kHz, estimate from .noise (noise_nv) | 50 nV/rtHz or less | 33.9 nV/rtHz | 27.9 to 38.5 nV/rtHz | met |
-| open-loop DC gain (dc_gain_db) | 100 dB or more | 137.3 dB | 137.1 to 137.3 dB | met |
-| unity-gain frequency with 10 pF (ugf_khz) | 300 kHz or more | 556 kHz | 556 to 594 kHz | met |
-| phase margin with 10 pF (pm_deg) | 55 degrees or more | 73.4 degrees | 70.7 to 73.6 degrees | met |
-| supply current (supply_ua) | 60 uA or less | 29.7 uA | | met |
-| closed-loop gain at 1 kHz (gain_db) | 39.5 to 40.1 dB | 39.80 dB | 39.80 to 39.82 dB at vicm 0 and 0.2 V | met |
-| start-up (settle_us) | 1000 us or less | 240 us | 280 us at ff_hot; ss_cold not measured | listed |
-| model against transistors on rejection | 3 dB or less | | | not built, listed |
-| sequencer bench, slack and routing | | | | not built, listed |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| input offset (offset_uv) | 15 uV or less | 0.49 to 2.44 uV | 0.10 to 2.00 uV | 0.72 to 4.81 uV | met, extracted core |
+| ripple, input-referred (ripple_uvpp) | 60 uVpp or less | 0.88 to 2.41 uVpp | 0.81 to 2.35 uVpp | 1.27 to 3.40 uVpp | met |
+| ripple rejection (rejection_db) | 40 dB or more | 33.6 to 45.3 dB | 33.2 to 48.5 dB | 30.8 to 42.3 dB | missed on 8 of 18 samples, listed |
+| rejection on the sample with the largest loop-off ripple (`make rejection`) | 40 dB or more | 44.6 dB (382 uVpp off) | 48.5 dB (409 uVpp off) | 41.3 dB (395 uVpp off) | met |
+| noise at 50 kHz, estimate from .noise (noise_nv) | 50 nV/rtHz or less | 33.9 nV/rtHz | 27.2 nV/rtHz | 39.4 nV/rtHz | met |
+| open-loop DC gain (dc_gain_db) | 100 dB or more | 137.3 dB | 137.1 dB | 137.3 dB | met |
+| unity-gain frequency with 10 pF (ugf_khz) | 300 kHz or more | 555 kHz | 580 kHz | 602 kHz | met |
+| phase margin with 10 pF (pm_deg) | 55 degrees or more | 72.7 degrees | 73.2 degrees | 69.2 degrees | met |
+| supply current (supply_ua) | 60 uA or less | 29.7 uA | | | met |
+| closed-loop gain at 1 kHz, vicm 0 and 0.2 V (gain_db) | 39.5 to 40.1 dB | 39.80 dB | 39.79 dB | 39.82 dB | met |
+| start-up (settle_us) | 1000 us or less | 240 us | 200 us | 240 us | met |
+| ripple after a 10 mV input step (step_ripple) | 60 uV or less | 0.99 uV | 0.86 uV | 1.46 uV | met, own row |
+| frames until the n1 common mode is back within 10 mV (step_common_mode) | 10 or less | 5 | 8 | 5 | met, own row |
+| smallest tail, mirror or cascode voltage at vicm 0 and 0.2 V | 0.15 V or more | 0.234 V | 0.151 V | 0.169 V | met, own rows |
+| nodes a from vcm at vicm 0 and 0.2 V | 30 mV or less | 0.8 mV | 3.9 mV | 2.2 mV | met, own rows |
+| common-mode loop of nodes a, phase margin (weyra_gm1, extracted) | 45 degrees or more | 58.0 degrees | 49.0 degrees | 64.7 degrees | met |
+| offset correction gain per frame (weyra_rrn, extracted) | 0.5 to 1.9 | 1.01 | 1.08 | 0.98 | met |
+| model against transistors on rejection | 3 dB or less | | | | not built, listed |
+| sequencer bench, slack and routing | | | | | not built, listed |
 
-Work toward release 0.2 has changed the circuit since that run. The common-mode loop of nodes a now uses ratioed units, so nodes a sit within 18 mV of vcm at every corner (openloop bench). weyra_rrn joins the plates of the two Cs crosswise before the shuffle. With that and the new clock, the sign-off run of `.ci/run` on the schematics gives 0.37 to 0.92 uVpp of ripple with reduction on over six samples at three corners, and 40.4 to 54.9 dB of rejection on 15 of 18 samples, including the sample with the largest loop-off ripple at every corner. Sample 1, with 6 to 21 uVpp of loop-off ripple, gives 17.5 to 34.4 dB and is listed. Start-up now settles at every corner (240, 200 and 280 us at tt, ss_cold and ff_hot). The closed bench runs a sine clock with marked crossings, about 200 CPU seconds a run. weyra_gm1 and weyra_rrn are drawn by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl and pass DRC and LVS in their own configurations, but the amplifier benches still simulate the schematics. doc/design_notes.rst gives each figure with its run.
+Rejection misses on samples with little loop-off ripple (41 to 112 uVpp). Six of them would qualify as tool cases, but two at ff_hot have more than 1.5 uVpp with reduction on, so the row stays listed. Without mismatch the floor is 0.90, 0.83 and 1.36 uVpp at tt, ss_cold and ff_hot, set by a glitch where Cs returns. A closed run takes 253 to 279 CPU seconds in CI. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges (made before the trim of nodes a).
 
 | weyra_gm1 | weyra_rrn |
 |---|---|
 | ![weyra_gm1 layout](doc/weyra_gm1_layout.png) | ![weyra_rrn layout](doc/weyra_rrn_layout.png) |
 
-Figures that miss, rows that are not built yet (the corners, the drawn core, the model, the sequencer bench and flow) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
+Figures that miss, parts that are not built yet (the model, the sequencer bench and flow, two planted faults, the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
 ## Commands
 
@@ -43,9 +49,12 @@ Figures that miss, rows that are not built yet (the corners, the drawn core, the
 make          # netlists, sequencer, and the closed-loop bench at typical
 make check    # every test and sign-off, then the pending list
 make review   # the design review runs outside CI
+make step     # the input-step bench at typical
+make crossings  # the crossings of the specification's ranges, outside CI
+make rejection  # rejection of the largest loop-off sample, from the last sign-off run
 ```
 
-`make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
+`make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/ and the own rejection check, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
 
 ## Pins
 
@@ -73,9 +82,11 @@ The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim
 | spice/ | weyra_core.spice (the analog blocks wired) and weyra.spice (core and sequencer) |
 | layout/ | Magic scripts of the drawn core (weyra_gm1, weyra_rrn) and the picture script |
 | rtl/ | weyra_seq.sv, the sequencer |
-| benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup |
+| benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup, step, the loop benches of weyra_gm1 and weyra_rrn, and the review runs |
 | meas/ | Tcl measurement scripts, tested by tests/*.test |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
-| review/ | the configuration of the design review runs, which CI does not run |
-| tests/faults/ | planted faults, applied by signoff to a copy |
-| doc/ | design review and design notes |
+| review/ | the configurations of the design review runs, which CI does not run |
+| crossings/ | the configuration of the crossings and the script that writes doc/crossings.rst |
+| tests/faults/ | planted faults, applied by signoff to a copy (a swapped feedforward pair, a CHOUT switch on the wrong drive in the layout of weyra_rrn) |
+| tests/cases/ | inputs of the own rejection check's tests |
+| doc/ | design review, design notes, crossings and the layout pictures |
