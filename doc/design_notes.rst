@@ -382,6 +382,17 @@ floor to 1.0 uVpp, so none was taken. The trim under "Nodes a above vcm", which 
 nodes a on vcm, lowers ripple_uvpp at tt from 1.57 to 0.90 uVpp. A common-mode hold of nodes a that keeps them within a few mV over the gap
 is the fix left for the glitch itself.
 
+The hold switch of the common-mode loop (0.5 um, with a 0.42 um dummy) sets
+part of that drift, so two more copies changed its width on the trimmed
+core at ff_hot, the worst corner, with no mismatch and on the two samples
+that miss rejection with more than 1.5 uVpp on (samples 1 and 5 of the
+sign-off run at 081896e). A switch of 0.84 um, whose half charge the dummy
+matches, raised ripple_uvpp from 1.36, 1.73 and 1.97 uVpp to 1.88, 2.24 and
+2.40 uVpp. A switch of 0.42 um lowered it to 1.27, 1.64 and 1.89 uVpp,
+which leaves both samples below 40 dB (36.4 and 32.7 dB), so the switch was
+left as it is. These were ngspice runs on copies of the sign-off decks with
+the width changed in the extracted netlist.
+
 Review benches started outside reset
 ------------------------------------
 
