@@ -180,7 +180,9 @@ schematic at the typical corner unless the row says otherwise.
        prints chop_phase_error_ns (below 0.0001 ns at every corner). On the
        extracted core KLU and trtol 7 bring a run to 247 to 254 CPU seconds
        at every corner (``signoff sim signoff/weyra.toml closed --corner
-       CORNER --samples 0``, rusage in the deck). Met.
+       CORNER --samples 0``, rusage in the deck). Inside ``.ci/run`` on 8
+       cores the same decks took 253 to 279 s in one run and 304 to 353 s in
+       another, so the budget holds only on a quiet machine. Open, listed.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the

@@ -35,7 +35,7 @@ Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra
 | model against transistors on rejection | 3 dB or less | | | | not built, listed |
 | sequencer bench, slack and routing | | | | | not built, listed |
 
-Rejection misses on samples with little loop-off ripple (41 to 112 uVpp). Six of them would qualify as tool cases, but two at ff_hot have more than 1.5 uVpp with reduction on, so the row stays listed. Without mismatch the floor is 0.90, 0.83 and 1.36 uVpp at tt, ss_cold and ff_hot, set by a glitch where Cs returns. A closed run takes 253 to 279 CPU seconds in CI. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges (made before the trim of nodes a).
+Rejection misses on samples with little loop-off ripple (41 to 112 uVpp). Six of them would qualify as tool cases, but two at ff_hot have more than 1.5 uVpp with reduction on, so the row stays listed. Without mismatch the floor is 0.90, 0.83 and 1.36 uVpp at tt, ss_cold and ff_hot, set by a glitch where Cs returns. A closed run takes about 250 CPU seconds alone and 253 to 353 s inside CI, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges (made before the trim of nodes a).
 
 | weyra_gm1 | weyra_rrn |
 |---|---|
