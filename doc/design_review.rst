@@ -166,7 +166,7 @@ schematic at the typical corner unless the row says otherwise.
        1472 at tt, 2777 at ss_cold and 534 at ff_hot, against 1000 and 900,
        with time constants of 553, 949 and 204 us. Missed at ff_hot, where
        the gm1 loads set R_a (design notes). The same bench on the extracted
-       weyra_gm1 and weyra_rrn (``signoff sim review/weyra_review_drawn.toml
+       weyra_gm1 and weyra_rrn (``signoff sim review/weyra_review.toml
        chopped_a1``, also in ``make review``) gives 612, 898 and 325, so the
        drawn core misses at tt as well. Its C_ch is about 0.3 pF against
        0.21 pF. Open.

@@ -108,31 +108,9 @@ measure::main {
     }
 
     # frame starts in the on-window
-    # integrate rises at the end of the gap that opens every frame, so the frame starts
-    # one gap before the edge.
     set slack [expr {1e-3 * $frame}]
-    set level [expr {0.5 * ([tcl::mathfunc::max {*}$column(integrate)] + [tcl::mathfunc::min {*}$column(integrate)])}]
-    set starts {}
-    foreach edge [measure::crossings $time $column(integrate) $level rise] {
-        set start [expr {$edge - $gap}]
-        if {$start >= $on - $slack && $start <= $end + $slack} {
-            lappend starts $start
-        }
-    }
-    if {[llength $starts] == 0} {
-        error "integrate never rises in the on-window \[$on, $end\]"
-    }
-    if {[lindex $starts 0] - $on > $frame + $slack} {
-        error "first frame start [lindex $starts 0] lies more than a frame after the on-window starts at $on"
-    }
-    if {$end - [lindex $starts end] > $frame + $slack} {
-        error "last frame start [lindex $starts end] lies more than a frame before the on-window ends at $end"
-    }
-    foreach previous [lrange $starts 0 end-1] next [lrange $starts 1 end] {
-        if {abs($next - $previous - $frame) > $slack} {
-            error "frame starts $previous and $next are not one frame apart"
-        }
-    }
+    set starts [measure::frame_starts $time $column(integrate) $gap $frame \
+        [expr {$on - $slack}] [expr {$end + $slack}] "the on-window"]
 
     # common mode at the frame starts
     set largest 0.0

@@ -414,6 +414,38 @@ proc measure::crossings {x y level direction} {
     return $times
 }
 
+# frame starts from integrate
+# integrate rises at the end of the gap that opens every frame, so each frame starts
+# one gap before that edge. starts after `after` and up to `until` are kept, and each
+# must lie within a frame of both ends and one frame from the next.
+proc measure::frame_starts {x integrate gap frame after until what} {
+    set slack [expr {1e-3 * $frame}]
+    set low [tcl::mathfunc::min {*}$integrate]
+    set high [tcl::mathfunc::max {*}$integrate]
+    set starts {}
+    foreach edge [measure::crossings $x $integrate [expr {0.5 * ($low + $high)}] rise] {
+        set start [expr {$edge - $gap}]
+        if {$start > $after && $start <= $until} {
+            lappend starts $start
+        }
+    }
+    if {[llength $starts] == 0} {
+        error "integrate never rises in $what"
+    }
+    if {[lindex $starts 0] - $after > $frame + $slack} {
+        error "first frame start [lindex $starts 0] lies more than a frame after $what begins at $after"
+    }
+    if {$until - [lindex $starts end] > $frame + $slack} {
+        error "last frame start [lindex $starts end] lies more than a frame before $what ends at $until"
+    }
+    foreach previous [lrange $starts 0 end-1] next [lrange $starts 1 end] {
+        if {abs($next - $previous - $frame) > $slack} {
+            error "frame starts $previous and $next are not one frame apart"
+        }
+    }
+    return $starts
+}
+
 # options and output
 
 # spec entries are name {kind default}. files may repeat, and an empty default makes

@@ -34,35 +34,10 @@ measure::main {
         error "the window starts [expr {$from - $step}] s after the step, $settle s are needed"
     }
 
-    # frame starts
-    # the rising edge of integrate ends the gap that opens every frame, so the frame
-    # starts one gap earlier. each frame after the step must show its edge.
-    set low [tcl::mathfunc::min {*}$column(integrate)]
-    set high [tcl::mathfunc::max {*}$column(integrate)]
-    set level [expr {0.5 * ($low + $high)}]
-    set starts {}
-    foreach edge [measure::crossings $time $column(integrate) $level rise] {
-        set start [expr {$edge - $gap}]
-        if {$start > $step} {
-            lappend starts $start
-        }
-    }
-    if {[llength $starts] == 0} {
-        error "no rising edge of integrate after the step at $step"
-    }
-    if {[lindex $starts 0] - $step > $frame + $slack} {
-        error "first frame start [lindex $starts 0] lies more than a frame after the step at $step"
-    }
-    if {[lindex $time end] - [lindex $starts end] > $frame + $gap + $slack} {
-        error "last frame start [lindex $starts end] lies more than a frame before the end of the data"
-    }
-    set previous [lindex $starts 0]
-    foreach start [lrange $starts 1 end] {
-        if {abs($start - $previous - $frame) > $slack} {
-            error "frame starts $previous and $start are not one frame apart"
-        }
-        set previous $start
-    }
+    # frame starts after the step
+    # the data ends within a gap after the last edge of integrate
+    set starts [measure::frame_starts $time $column(integrate) $gap $frame \
+        $step [expr {$end - $gap}] "the record after the step"]
 
     # common mode at each frame start
     set distances {}

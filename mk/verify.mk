@@ -7,7 +7,6 @@ CROSSINGS_CORES ?= 2
 CROSSINGS_RUNS := build/crossings
 
 REVIEW_CONFIG := review/weyra_review.toml
-REVIEW_DRAWN_CONFIG := review/weyra_review_drawn.toml
 REVIEW_BENCHES ?= gmc_reach gm1_residue chopped_a1 openloop
 REVIEW_DRAWN_BENCHES ?= chopped_a1
 REVIEW_CORNERS ?= tt,ss_cold,ff_hot
@@ -17,17 +16,18 @@ REVIEW_RUNS := build/review
 .PHONY: rejection rejection-gate step crossings review
 
 # reads what the last signoff run left and simulates nothing
-rejection:
-	@test -d $(SIGNOFF_RUN) || { echo "rejection: no $(SIGNOFF_RUN), run 'signoff run signoff/weyra.toml' first" >&2; exit 1; }
+REJECTION_RUN = test -d $(SIGNOFF_RUN) || { echo "rejection: no $(SIGNOFF_RUN), run 'signoff run signoff/weyra.toml' first" >&2; exit 1; }; \
 	$(TCLSH) meas/rejection.tcl --values $(SIGNOFF_RUN)/spec/values.csv
 
+rejection:
+	@$(REJECTION_RUN)
+
 # the own check gates only while the rejection row is listed under the tool rule.
-# otherwise that row is judged and listed by signoff itself, and only a figure
-# file that can't be read fails here.
+# otherwise that row is judged and listed by signoff itself, and only a missing run
+# or a figure file that can't be read fails here.
 rejection-gate:
-	@test -d $(SIGNOFF_RUN) || { echo "rejection: no $(SIGNOFF_RUN), run 'signoff run signoff/weyra.toml' first" >&2; exit 1; }
-	@status=0; $(TCLSH) meas/rejection.tcl --values $(SIGNOFF_RUN)/spec/values.csv || status=$$?; \
-	if [ $$status -ge 2 ]; then exit 1; fi; \
+	@status=0; ( $(REJECTION_RUN) ) || status=$$?; \
+	if [ $$status -ge 2 ] || [ ! -d $(SIGNOFF_RUN) ]; then exit 1; fi; \
 	if grep -q '^weyra:spec:rejection  tool:' signoff/pending; then exit $$status; fi; \
 	if [ $$status -ne 0 ]; then echo "rejection: gates nothing, because weyra:spec:rejection is listed in signoff/pending as unmet"; fi
 
@@ -62,7 +62,7 @@ review: build
 	  $$command || status=1; \
 	done; \
 	for bench in $(REVIEW_DRAWN_BENCHES); do \
-	  command="signoff sim $(REVIEW_DRAWN_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$${bench}_drawn"; \
+	  command="signoff sim $(REVIEW_CONFIG) $$bench --corner $(REVIEW_CORNERS) --samples 0 -j $(REVIEW_CORES) --out $(REVIEW_RUNS)/$${bench}_drawn"; \
 	  echo "$$command"; \
 	  $$command || status=1; \
 	done; exit $$status

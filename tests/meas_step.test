@@ -134,12 +134,12 @@ test step-14 {no gap after the step} -body {
         lappend every $k
     }
     set path [step_data flat.dat nogap $every]
-    support::failure [support::run step.tcl --data $path {*}$window] {*no rising edge of integrate after the step*}
+    support::failure [support::run step.tcl --data $path {*}$window] {*integrate never rises in the record after the step*}
 } -result ok
 
 test step-15 {gaps stop before the end} -body {
     set path [step_data stopped.dat nogap {58 59 60 61}]
-    support::failure [support::run step.tcl --data $path {*}$window] {*last frame start*before the end of the data*}
+    support::failure [support::run step.tcl --data $path {*}$window] {*last frame start*before the record after the step ends*}
 } -result ok
 
 test step-16 {no step in the input} -body {

@@ -389,6 +389,52 @@ test finite-1 {finite numbers only} -body {
     list [measure::finite 1.5] [measure::finite -Inf] [measure::finite NaN] [measure::finite x]
 } -result {1 0 0 0}
 
+# frame starts: integrate low for 1 us at the start of every 10 us frame, edges 1 ns long
+
+proc integrate_wave {frames {missing {}}} {
+    set x {0.0}
+    set y {1.8}
+    for {set k 0} {$k < $frames} {incr k} {
+        set start [expr {10e-6 * $k}]
+        set low [expr {$k in $missing ? 1.8 : 0.0}]
+        lappend x [expr {$start + 1e-9}] [expr {$start + 1e-6}] [expr {$start + 1.001e-6}]
+        lappend y $low $low 1.8
+    }
+    lappend x [expr {10e-6 * $frames}]
+    lappend y 1.8
+    return [list $x $y]
+}
+
+test frame_starts-1 {starts one gap before each rising edge, inside the span only} -body {
+    lassign [integrate_wave 8] x y
+    lmap start [measure::frame_starts $x $y 1e-6 10e-6 15e-6 55e-6 "the span"] {format %.4g [expr {1e6 * $start}]}
+} -result {20 30 40 50}
+
+test frame_starts-2 {a longer gap moves every start earlier} -body {
+    lassign [integrate_wave 8] x y
+    lmap start [measure::frame_starts $x $y 2e-6 10e-6 15e-6 55e-6 "the span"] {format %.4g [expr {1e6 * $start}]}
+} -result {19 29 39 49}
+
+test frame_starts-3 {missing gap inside the span} -body {
+    lassign [integrate_wave 8 {3}] x y
+    measure::frame_starts $x $y 1e-6 10e-6 15e-6 55e-6 "the span"
+} -returnCodes error -match glob -result {frame starts 2.0000*e-5 and 4.0000*e-5 are not one frame apart}
+
+test frame_starts-4 {no edge at all} -body {
+    lassign [integrate_wave 8 {0 1 2 3 4 5 6 7}] x y
+    measure::frame_starts $x $y 1e-6 10e-6 15e-6 55e-6 "the span"
+} -returnCodes error -result {integrate never rises in the span}
+
+test frame_starts-5 {gaps stop well before the end of the span} -body {
+    lassign [integrate_wave 8 {5 6 7}] x y
+    measure::frame_starts $x $y 1e-6 10e-6 15e-6 75e-6 "the span"
+} -returnCodes error -match glob -result {last frame start 4.0000*e-5 lies more than a frame before the span ends at 75e-6}
+
+test frame_starts-6 {gaps start well after the beginning of the span} -body {
+    lassign [integrate_wave 8 {1 2 3}] x y
+    measure::frame_starts $x $y 1e-6 10e-6 5e-6 75e-6 "the span"
+} -returnCodes error -match glob -result {first frame start 4.0000*e-5 lies more than a frame after the span begins at 5e-6}
+
 # main, through a throwaway script
 
 test main-1 {figures printed after success} -body {
