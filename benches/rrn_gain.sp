@@ -11,10 +11,12 @@ Xbias vdd 0 ibias vbp vbn vcp vcn vcm vsh weyra_bias
 Xdut vdd 0 a_p a_n n1_p n1_n chop1 chop2 integrate shuffle clear rr_en vbp vcm vsh weyra_rrn
 
 * sequencer phases in half periods h, each through 1 kOhm
-Vchop1 chop1_src 0 PULSE(0 {vdd} {2*h} {tr} {tr} {30*h-tr} {64*h})
+* the operating point is taken in the reset state (chop1 and integrate high, clear
+* high for two frames), so Cs sits on nodes a and n1; the first gap is in frame 1
+Vchop1 chop1_src 0 PULSE({vdd} 0 {32*h} {tr} {tr} {34*h-tr} {64*h})
 Vchop2 chop2_src 0 PULSE(0 {vdd} {34*h} {tr} {tr} {30*h-tr} {64*h})
-Vint int_src 0 PULSE(0 {vdd} {3*h} {tr} {tr} {125*h-tr} {frame})
-Vshuf shuf_src 0 PULSE(0 {vdd} {h} {tr} {tr} {h-tr} {frame})
+Vint int_src 0 PULSE({vdd} 0 {frame} {tr} {tr} {3*h-tr} {frame})
+Vshuf shuf_src 0 PULSE(0 {vdd} {frame+h} {tr} {tr} {h-tr} {frame})
 Vclear clear_src 0 PWL(0 {vdd} {2*frame} {vdd} {2*frame+tr} 0)
 Vrr rr_src 0 {vdd}
 Rchop1 chop1_src chop1 1k

@@ -96,7 +96,7 @@ device logp pfet_01v8 1 0.15 1 guard 0 viagate 0
 device logn nfet_01v8 0.5 0.15 1 guard 0 viagate 0
 device sw nfet_01v8 0.5 0.15 1 guard 0
 device swx nfet_01v8 1 0.15 1 guard 0
-device gmc pfet_01v8_lvt 0.5 16 1 viagr 100
+device gmc pfet_01v8_lvt 0.85 16 1 viagr 100
 device tail pfet_01v8 1 4 1 viagl 100
 set unit 52.5
 set dummy 5.0
