@@ -393,6 +393,48 @@ which leaves both samples below 40 dB (36.4 and 32.7 dB), so the switch was
 left as it is. These were ngspice runs on copies of the sign-off decks with
 the width changed in the extracted netlist.
 
+The differential part of the glitch was traced with four more copies of the
+ff_hot deck (no mismatch, 2.55 ms, synchronous average on a grid of 20
+points per h, which reads higher than the measure's 400 points a frame).
+With the extracted weyra_gm1, nodes a take a differential step of 22 mV when
+integrate opens, which the schematic of weyra_gm1 does not show. The cause
+is 0.76 fF between the int_on line of the hold switch and the s_n bus of the
+loads, which run side by side in metal 2 on the right of the cell, while
+s_p has no such neighbour. The step kicks the n-side cascode, and the
+charge leaves nodes a through R_a during the gap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - copy of the extracted ff_hot deck
+     - glitch at h 3
+     - peak to peak, fine grid
+   * - none
+     - -0.84 uV
+     - 1.69 uV
+   * - int_on to s_n coupling removed
+     - -1.53 uV
+     - 2.34 uV
+   * - 2 pF more on the hold node
+     - -0.75 uV
+     - 1.54 uV
+   * - 0.55 fF from int_n to each node a, cancelling the common-mode step
+     - -1.13 uV
+     - 1.98 uV
+   * - the same, with the int_on to s_n coupling removed
+     - -2.27 uV
+     - 3.17 uV
+   * - weyra_gm1 as schematic, weyra_rrn extracted
+     - -0.55 uV
+     - 1.46 uV
+
+The coupling and the common-mode step of nodes a partly cancel the rest of
+the glitch, so removing either raises the floor, and a larger hold capacitor
+gains 9%. No copy reaches 1.0 uVpp, so none was taken. The glitch that is
+left arrives when Cs returns with the common mode of nodes a 40 mV low,
+and a fix has to hold that common mode through the gap.
+
 Review benches started outside reset
 ------------------------------------
 
@@ -468,6 +510,23 @@ falls from 0.74 uS at ss_cold to 0.54 uS at ff_hot, and the correction at
 (``make review``, gmc_reach). The reach at tt sits on the limit and ff_hot
 misses it by 13%. At ss_cold the tail keeps 0.151 V, equal to its saturation
 voltage, because vsh rises to 439 mV there.
+
+Fix: the pair is widened from 0.5/16 to 0.85/16 um with the tail unchanged.
+A wider tail was rejected, because a 2/4 um tail gives only 330 nA, leaves
+0.116 V across it at ss_cold, and would move nodes a off the trim of
+weyra_gm1 (see "Nodes a above vcm"), which is matched to 254 nA. gm_c is now 0.77, 0.95
+and 0.66 uS and the reach 144.2, 174.2 and 125.2 nA at tt, ss_cold and
+ff_hot (``signoff sim review/weyra_review.toml gmc_reach --corner
+tt,ss_cold,ff_hot --samples 0 --schematic``). The lower source-gate voltage
+gives the tail 0.237 V at ss_cold, and the drains keep 19 mV above
+saturation at ff_hot with nodes a 30 mV above vcm. The correction gain per
+frame on the extracted cell rises from 1.01, 1.08 and 0.98 to 1.23, 1.36 and
+1.18 (``signoff run signoff/weyra_rrn.toml``), inside the plan's 1.1 to 1.5.
+
+The correction-gain bench (benches/rrn_gain.sp) first started with
+integrate low, so its operating point left the Cs plates near vsh, away from
+nodes a. It now starts in the reset state as the transient benches do, and
+the gain moved by less than 0.2%.
 
 vcp sink out of saturation
 --------------------------
