@@ -48,16 +48,15 @@ schematic at the typical corner unless the row says otherwise.
        pfet_01v8_lvt, gm_c gates at vsh.
      - gmc_reach (``make review``, which runs ``signoff sim
        review/weyra_review.toml gmc_reach --corner tt,ss_cold,ff_hot
-       --samples 0``) sweeps the Cs voltage over +-0.2 V with nodes a on vcm
-       and 30 mV above it. The correction reaches 120.2, 141.8 and 104.1 nA
-       at tt, ss_cold and ff_hot (gm_c 0.63, 0.74 and 0.54 uS), so ff_hot
-       misses 120 nA. The tail carries 254, 251 and 249 nA and keeps 0.571,
-       0.151 and 0.982 V, which at ss_cold equals its saturation voltage.
-       The drains keep 0.26, 0.49 and 0.038 V above theirs. openloop
-       (``make review``) at vicm 0 and 0.2 V keeps every tail, mirror and
-       cascode at 0.151 V or more and nodes a within 18.5 mV of vcm at every
-       corner, but the gm1 loads are out of saturation at ff_hot (design
-       notes). Open.
+       --samples 0 --schematic``) sweeps the Cs voltage over +-0.2 V with
+       nodes a on vcm and 30 mV above it. With the pair at 0.5/16 um the
+       correction reached 120.2, 141.8 and 104.1 nA at tt, ss_cold and
+       ff_hot and its tail kept exactly its saturation voltage at ss_cold.
+       The pair is now 0.85/16 um (design notes), which gives 144.2, 174.2
+       and 125.2 nA (gm_c 0.77, 0.95 and 0.66 uS), 0.237 V across the tail
+       at ss_cold and 19 mV of drain margin at ff_hot with nodes a 30 mV
+       high. The correction gain per frame on the extracted cell is 1.23,
+       1.36 and 1.18 (``signoff run signoff/weyra_rrn.toml``). Closed.
    * - R4
      - Chop dead times of 625 ns leave the gm1 gates floating on their
        switch charge, worth 4 to 9 uV of offset.
