@@ -430,10 +430,41 @@ charge leaves nodes a through R_a during the gap.
      - 1.46 uV
 
 The coupling and the common-mode step of nodes a partly cancel the rest of
-the glitch, so removing either raises the floor, and a larger hold capacitor
-gains 9%. No copy reaches 1.0 uVpp, so none was taken. The glitch that is
-left arrives when Cs returns with the common mode of nodes a 40 mV low,
-and a fix has to hold that common mode through the gap.
+the glitch, so removing either alone raises the floor, and a larger hold
+capacitor gains 9%.
+
+The restore phase also loads vcm. It moves the two bottom plates (about
+0.4 pF with their parasitics) from vsh back to vcm, which pulls vcm 42 mV
+down in h 2, so the plates return about 11 mV below vcm. Three more copies
+tested this, each with 100 pF on vcm as a stand-in for an exact restore.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - copy of the extracted ff_hot deck
+     - glitch at h 3
+     - peak to peak, fine grid
+   * - 100 pF on vcm
+     - +1.16 uV
+     - 1.86 uV
+   * - 100 pF on vcm, int_on to s_n coupling removed
+     - -0.51 uV
+     - 1.33 uV
+   * - 100 pF on vcm, common mode of nodes a held on vcm in the gap by an
+       ideal source
+     - +2.67 uV
+     - 4.17 uV
+
+The glitch at h 3 moves by about 0.18 uV per mV of restore level, so a
+restore buffer would need an offset well under 1 mV. An ideal hold of the
+common mode of nodes a makes the glitch worse, so that common mode is not
+the cause by itself. Only the exact restore with the coupling removed gains
+(1.33 against 1.69 uVpp on the fine grid), which leaves glitches of about
+0.5 uV at h 0, h 3 and the rising edges of chop2 (h 34 and h 98). A shuffle
+level equal to vcm would remove the restore charge altogether. It keeps the
+gm_c tail at about 0.24 V at ss_cold by hand calculation, but moves the
+gm_c gates and is not yet simulated.
 
 Review benches started outside reset
 ------------------------------------
