@@ -455,6 +455,12 @@ tested this, each with 100 pF on vcm as a stand-in for an exact restore.
        ideal source
      - +2.67 uV
      - 4.17 uV
+   * - shuffle and clamp level of weyra_rrn tied to vcm instead of vsh
+     - +1.31 uV
+     - 1.98 uV
+   * - the same, int_on to s_n coupling removed
+     - -0.49 uV
+     - 1.39 uV
 
 The glitch at h 3 moves by about 0.18 uV per mV of restore level, so a
 restore buffer would need an offset well under 1 mV. An ideal hold of the
@@ -462,9 +468,12 @@ common mode of nodes a makes the glitch worse, so that common mode is not
 the cause by itself. Only the exact restore with the coupling removed gains
 (1.33 against 1.69 uVpp on the fine grid), which leaves glitches of about
 0.5 uV at h 0, h 3 and the rising edges of chop2 (h 34 and h 98). A shuffle
-level equal to vcm would remove the restore charge altogether. It keeps the
-gm_c tail at about 0.24 V at ss_cold by hand calculation, but moves the
-gm_c gates and is not yet simulated.
+level equal to vcm removes most of the restore charge and, with the coupling
+removed, gives 1.39 uVpp without the large capacitor. It moves the gm_c
+gates up by about 0.15 V, which by hand calculation still leaves the gm_c
+tail about 0.24 V at ss_cold, but the headroom, reach and correction gain
+have not been run with it, so it is the next change to try, together with
+an int_on line drawn clear of s_n.
 
 Review benches started outside reset
 ------------------------------------
