@@ -103,7 +103,7 @@ device trim pfet_01v8_hvt 0.42 14 1 viagt 100
 device pcas pfet_01v8_lvt 10 1 2 viagb 100
 device ncas nfet_01v8 2 1 2 viagt 100
 set load_length 10
-device load nfet_01v8_lvt 0.42 $load_length 1 m 17 viagr 100
+device load nfet_01v8_lvt 0.84 $load_length 1 m 17 viagr 100
 device sense pfet_01v8_lvt 0.7 6 4 viagb 100
 device ndio nfet_01v8 0.42 1.5 1 m 2 viagl 100
 device sw nfet_01v8 0.5 0.15 1 viagl 100
@@ -124,8 +124,8 @@ set channel [dict create \
     top {vdd 69.3 vbp 70.1 ct 70.9 d_n 71.7 d_p 71.7} \
     cas {vcp 85.9 vcn 86.7} \
     ld {vss 92.9 s_n 93.7 s_p 94.5} \
-    cm {vss 125.5 hold 126.3 cmfb 127.1 cmfb_d 127.9 a_p 128.7 a_n 129.5 ct 130.3 vcm 131.1 vcn 131.9} \
-    cs {sense 152.0 sense_d 152.8 int_n 153.6 int_on 154.4}]
+    cm {vss 132.6 hold 133.4 cmfb 134.2 cmfb_d 135.0 a_p 135.8 a_n 136.6 ct 137.4 vcm 138.2 vcn 139.0} \
+    cs {sense 159.1 sense_d 159.9 int_n 160.7 int_on 161.5}]
 
 set xvss -27.0
 set xvdd 27.0
@@ -353,7 +353,7 @@ foreach {side dnet anet snet} {-1 d_n a_n s_n 1 d_p a_p s_p} {
 }
 
 # interdigitated loads and CMFB diodes
-set yload 109.9
+set yload 113.45
 set units {
     -1 {dum s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p sense_d dum}
      1 {dum s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n s_p s_n cmfb_d dum}
@@ -406,7 +406,7 @@ foreach {net x} {ct -0.4 vcn 0.4} { hop $net $x [expr {$net eq "ct" ? "top" : "c
 tie vss $xvss ld
 
 # CMFB sense pair
-set ysense 134.0
+set ysense 141.1
 set xsense -13.3
 place sense $xsense $ysense
 foreach j {0 1 2 3 4} net {sense ct cmfb ct sense} {
@@ -423,7 +423,7 @@ foreach j {0 1 2 3} net {a_n vcm vcm a_p} {
 drop ct [expr {$xsense - 4.7}] [expr {$ysense - [geo sense ry]}] cm
 
 # cascodes of the diodes, XM56 below XM55
-set ydio 134.4
+set ydio 141.5
 set xdio 2.4
 place ndio $xdio $ydio
 set y0 [expr {$ydio + [uy ndio 0]}]
@@ -438,7 +438,7 @@ rect m1 [expr {$xdio - 0.4}] [expr {$y0 + $g - 0.115}] [expr {$xdio + 0.4}] [exp
 drop vss [expr {$xdio - [geo ndio rx]}] $ydio cm
 
 # hold switch and its dummy
-set ysw 134.0
+set ysw 141.1
 set xsw [expr {$xdio + 3.0}]
 set xswd [expr {$xsw + 1.58}]
 place sw $xsw $ysw
@@ -453,7 +453,7 @@ drop vss [expr {$xsw - 0.79}] $ysw cm
 # hold capacitor
 # its m2 drop must stay clear of the a_p drop at x = 8, which runs up to the same channel
 set xcap 16.5
-set ycap 141.0
+set ycap 148.1
 place hold $xcap $ycap
 set xh [expr {$xcap - $hold_side/2.0 - 2.5}]
 rect m4 $xh [expr {$ycap - 0.3}] [expr {$xcap - $hold_side/2.0}] [expr {$ycap + 0.3}]

@@ -15,8 +15,8 @@ T {0.125 uA} 280 410 0 0 0.25 0.25 {layer=8}
 T {low threshold, about 0.25 V} 620 410 0 0 0.25 0.25 {layer=8}
 T {0.5 uA into the cascode reference} 960 410 0 0 0.25 0.25 {layer=8}
 T {sets k near 0.7 V} 1300 410 0 0 0.25 0.25 {layer=8}
-T {replica of the gm1 cascodes at 1/14 current} 1640 410 0 0 0.25 0.25 {layer=8}
-T {0.25 uA} -60 730 0 0 0.25 0.25 {layer=8}
+T {quarter density of the gm1 cascodes, lifts vcp over its sink} 1640 410 0 0 0.25 0.25 {layer=8}
+T {0.25 uA from vcm, weak inversion} -60 730 0 0 0.25 0.25 {layer=8}
 T {0.5 uA} 280 730 0 0 0.25 0.25 {layer=8}
 T {strong inversion, about 0.85 V} 620 730 0 0 0.25 0.25 {layer=8}
 T {weyra_bias} -340 -160 0 0 0.6 0.6 {}
@@ -69,7 +69,7 @@ N 1680 320 1660 320 {lab=vcp}
 N 1720 290 1720 270 {lab=k}
 N 1720 320 1840 320 {lab=k}
 N 20 610 20 590 {lab=vcp}
-N -20 640 -40 640 {lab=vbn}
+N -20 640 -40 640 {lab=vcm}
 N 20 670 20 690 {lab=vss}
 N 20 640 140 640 {lab=vss}
 N 360 670 360 690 {lab=vcn}
@@ -266,7 +266,7 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 320 0 0 {name=M11
-W=1.43
+W=5.72
 L=1
 nf=1
 mult=1
@@ -282,8 +282,8 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M12
-W=0.5
-L=16
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 1660 320 0 0 {name=l46 lab=vcp}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l47 lab=k}
 C {devices/lab_pin.sym} 1840 320 0 1 {name=l48 lab=k}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l49 lab=vcp}
-C {devices/lab_pin.sym} -40 640 0 0 {name=l50 lab=vbn}
+C {devices/lab_pin.sym} -40 640 0 0 {name=l50 lab=vcm}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 140 640 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 360 690 0 1 {name=l53 lab=vcn}

@@ -13,7 +13,7 @@ T {7 uA, gm1 against the load noise} 620 1690 0 0 0.25 0.25 {layer=8}
 T {200 um2 for 0.55 mV sigma, near weak inversion} 960 1690 0 0 0.25 0.25 {layer=8}
 T {lvt cascode keeps the pair saturated at vicm 0} 1640 1690 0 0 0.25 0.25 {layer=8}
 T {load cascodes} 280 2010 0 0 0.25 0.25 {layer=8}
-T {L of 10 for flicker, small gates for the hold node pole} 960 2010 0 0 0.25 0.25 {layer=8}
+T {L of 10 for flicker, W/L for saturation at ff_hot} 960 2010 0 0 0.25 0.25 {layer=8}
 T {common-mode sense, 0.5 uA} 1640 2010 0 0 0.25 0.25 {layer=8}
 T {unit of the loads, one fourteenth of their current} 1640 2330 0 0 0.25 0.25 {layer=8}
 T {sense pair, low W/L keeps the crossover below the hold node pole} -60 2330 0 0 0.25 0.25 {layer=8}
@@ -890,7 +890,7 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 1920 0 0 {name=M40
-W=0.42
+W=0.84
 L=10
 nf=1
 mult=14
@@ -906,7 +906,7 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 1920 0 0 {name=M41
-W=0.42
+W=0.84
 L=10
 nf=1
 mult=14
@@ -1002,7 +1002,7 @@ sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 2240 0 0 {name=M47
-W=0.42
+W=0.84
 L=10
 nf=1
 mult=1
@@ -1018,7 +1018,7 @@ sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2240 0 0 {name=M48
-W=0.42
+W=0.84
 L=10
 nf=1
 mult=1
