@@ -538,6 +538,30 @@ the chopped side, so the plate orientation alone cannot remove the 182 fF. The
 miss at tt comes from C_ch and the one at ff_hot from C_ch and the gm1 loads
 together.
 
+A device listing of the openloop operating point, checked by a differential
+AC current injected at nodes a at 0.01 Hz, gave 24.9 nS at tt (40 MOhm) and
+78 nS at ff_hot on each side. The load stack carried 20.4 and 67.1 nS of it,
+because its 0.42/10 um lvt loads kept only 35 and 22 mV above saturation.
+vcm (0.43 V at ff_hot) leaves about 0.08 V above the saturation voltages of
+the loads and their cascodes. The pair with its cascodes adds 2.7 and 3.7 nS,
+the gm_c drains 1.1 and 6.1 nS, and the sense pair, held gate, trim device
+and switches under 1 nS, since they act on the common mode only.
+
+Fix: the load and diode units of the common-mode loop go to 0.84/10 um
+(still 14 to each load, L kept for flicker noise). The loads now keep 99 and
+88 mV, the stack falls to 8.9 and 27.1 nS, and the chopped A1 rises to 799
+at tt and 534 at ff_hot (``signoff sim review/weyra_review.toml chopped_a1
+--corner tt,ff_hot --samples 0``, extracted). Noise rises to 36.7, 29.1 and
+43.0 nV/rtHz at tt, ss_cold and ff_hot, because the wider loads have about
+1.45 times the gm, and the common-mode loop keeps 54.5, 50.7 and 57.4
+degrees (``signoff run signoff/weyra_gm1.toml``). Loads of 1.26 um saved
+only 4.7 nS more at ff_hot, where the load cascode then sets the limit, and
+brought the loop margin at ss_cold to 49.8 degrees. Wider PMOS cascodes
+(8/1 or 8/2 um) took the load cascode below 0.15 V at ff_hot. C_ch alone
+(about 0.3 pF, 60 nS at 4 f_ch) caps A1 at about 917 at tt and 770 at
+ff_hot, so the budgets of 1000 and 900 cannot be met in weyra_gm1 and
+weyra_bias while C_ch stays at 0.3 pF.
+
 Reach of gm_c at ff_hot
 -----------------------
 
@@ -576,6 +600,34 @@ across it at tt against a saturation voltage of 0.25 V, and 0.10 V against
 0.21 V at ss_cold, so it carries 231 and 157 nA instead of 250 nA. vcp still
 keeps the gm1 cascodes saturated at every corner (openloop bench), so the
 effect is a shift of vcp, not a failure.
+
+A sink gated by vbn takes the overdrive of vbn as its saturation voltage
+(0.21 to 0.29 V) at any size, so resizing it alone cannot help. Fix: the
+sink is an 8/2 um device mirrored from the weak-inversion vcm diode, with a
+saturation voltage of about 0.05 V, and the vcp diode (pfet_01v8_lvt) goes
+from 1.43/1 to 5.72/1, which lifts vcp by about 35 mV at ss_cold. The sink
+now keeps 212, 62 and 345 mV above saturation at tt, ss_cold and ff_hot
+and carries 253, 233 and 265 nA (operating point of the openloop deck).
+
+Gated by vcm itself, the sink took the restore load with it. The restore
+phase pulls vcm down by about 42 mV in each frame (Floor of the extracted
+core), and in weak inversion that changes the sink current several times
+over for the length of the dip, so vcp and the gates of the gm1 cascodes
+moved with it. At ff_hot without mismatch the floor rose from 1.36 to 2.24
+uVpp, and to 5.97 uVpp at vicm 0 (``signoff sim signoff/weyra.toml closed
+--corner ff_hot --samples 0`` on four test trees: this sink alone, with the
+wider gm1 loads, with the wider gm_c pair, and with the old bias and both
+of the others, which gave 1.36 uVpp; the loads and gm_c move the floor by
+under 0.01 uVpp).
+
+Fix: the sink's gate has a diode of its own, vsk, a replica of the vcm
+diode (nfet_01v8 10/2 um) fed by a replica of its source (pfet_01v8 2/4 um
+from vbp). At DC vsk equals vcm, so every operating point above stands,
+and the restore load no longer reaches vcp. The same command gives 1.37,
+1.36 and 1.37 uVpp at vicm 0.1, 0 and 0.2 V, supply 31.2 uA (0.25 uA more),
+and the openloop headroom rows are unchanged (``signoff sim
+signoff/weyra.toml openloop --corner tt,ss_cold,ff_hot --samples 0``,
+smallest 0.168 V at ff_hot).
 
 Headroom at both ends of the input common mode
 ----------------------------------------------

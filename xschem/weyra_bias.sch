@@ -16,9 +16,11 @@ T {low threshold, about 0.25 V} 620 410 0 0 0.25 0.25 {layer=8}
 T {0.5 uA into the cascode reference} 960 410 0 0 0.25 0.25 {layer=8}
 T {sets k near 0.7 V} 1300 410 0 0 0.25 0.25 {layer=8}
 T {quarter density of the gm1 cascodes, lifts vcp over its sink} 1640 410 0 0 0.25 0.25 {layer=8}
-T {0.25 uA from vcm, weak inversion} -60 730 0 0 0.25 0.25 {layer=8}
+T {0.25 uA from vsk, weak inversion} -60 730 0 0 0.25 0.25 {layer=8}
 T {0.5 uA} 280 730 0 0 0.25 0.25 {layer=8}
 T {strong inversion, about 0.85 V} 620 730 0 0 0.25 0.25 {layer=8}
+T {0.25 uA, same as M5} 960 730 0 0 0.25 0.25 {layer=8}
+T {replica of the vcm diode, off the restore load} 1300 730 0 0 0.25 0.25 {layer=8}
 T {weyra_bias} -340 -160 0 0 0.6 0.6 {}
 N 20 30 20 50 {lab=ibias}
 N -20 0 -40 0 {lab=ibias}
@@ -69,7 +71,7 @@ N 1680 320 1660 320 {lab=vcp}
 N 1720 290 1720 270 {lab=k}
 N 1720 320 1840 320 {lab=k}
 N 20 610 20 590 {lab=vcp}
-N -20 640 -40 640 {lab=vcm}
+N -20 640 -40 640 {lab=vsk}
 N 20 670 20 690 {lab=vss}
 N 20 640 140 640 {lab=vss}
 N 360 670 360 690 {lab=vcn}
@@ -80,6 +82,14 @@ N 700 610 700 590 {lab=vcn}
 N 660 640 640 640 {lab=vcn}
 N 700 670 700 690 {lab=vss}
 N 700 640 820 640 {lab=vss}
+N 1040 670 1040 690 {lab=vsk}
+N 1000 640 980 640 {lab=vbp}
+N 1040 610 1040 590 {lab=vdd}
+N 1040 640 1160 640 {lab=vdd}
+N 1380 610 1380 590 {lab=vsk}
+N 1340 640 1320 640 {lab=vsk}
+N 1380 670 1380 690 {lab=vss}
+N 1380 640 1500 640 {lab=vss}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=ibias sim_pinnumber=3}
@@ -378,7 +388,7 @@ C {devices/lab_pin.sym} 1660 320 0 0 {name=l46 lab=vcp}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l47 lab=k}
 C {devices/lab_pin.sym} 1840 320 0 1 {name=l48 lab=k}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l49 lab=vcp}
-C {devices/lab_pin.sym} -40 640 0 0 {name=l50 lab=vcm}
+C {devices/lab_pin.sym} -40 640 0 0 {name=l50 lab=vsk}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 140 640 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 360 690 0 1 {name=l53 lab=vcn}
@@ -389,3 +399,43 @@ C {devices/lab_pin.sym} 700 590 0 1 {name=l57 lab=vcn}
 C {devices/lab_pin.sym} 640 640 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 640 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 640 0 0 {name=M15
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 640 0 0 {name=M16
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1040 690 0 1 {name=l61 lab=vsk}
+C {devices/lab_pin.sym} 980 640 0 0 {name=l62 lab=vbp}
+C {devices/lab_pin.sym} 1040 590 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1160 640 0 1 {name=l64 lab=vdd}
+C {devices/lab_pin.sym} 1380 590 0 1 {name=l65 lab=vsk}
+C {devices/lab_pin.sym} 1320 640 0 0 {name=l66 lab=vsk}
+C {devices/lab_pin.sym} 1380 690 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1500 640 0 1 {name=l68 lab=vss}
