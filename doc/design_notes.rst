@@ -470,10 +470,13 @@ the cause by itself. Only the exact restore with the coupling removed gains
 0.5 uV at h 0, h 3 and the rising edges of chop2 (h 34 and h 98). A shuffle
 level equal to vcm removes most of the restore charge and, with the coupling
 removed, gives 1.39 uVpp without the large capacitor. It moves the gm_c
-gates up by about 0.15 V, which by hand calculation still leaves the gm_c
-tail about 0.24 V at ss_cold, but the headroom, reach and correction gain
-have not been run with it, so it is the next change to try, together with
-an int_on line drawn clear of s_n.
+gates up by about 0.15 V. A copy of the core at 9b9725e with the shuffle
+and clamp level of weyra_rrn on vcm (``signoff sim signoff/weyra.toml
+openloop --corner ss_cold,ff_hot --samples 0``) leaves the gm_c tail 0.114 V
+at ss_cold against 0.237 V, so both headroom rows miss (0.15 V): the pair
+is a pfet_01v8_lvt whose source rises with its gates. The change was not
+taken, and the int_on line, whose coupling only helps together with it,
+was left where it is.
 
 Review benches started outside reset
 ------------------------------------
@@ -551,7 +554,8 @@ Fix: the load and diode units of the common-mode loop go to 0.84/10 um
 (still 14 to each load, L kept for flicker noise). The loads now keep 99 and
 88 mV, the stack falls to 8.9 and 27.1 nS, and the chopped A1 rises to 799
 at tt and 534 at ff_hot (``signoff sim review/weyra_review.toml chopped_a1
---corner tt,ff_hot --samples 0``, extracted). Noise rises to 36.7, 29.1 and
+--corner tt,ff_hot --samples 0``, extracted), and to 786 and 519 with the
+vcp sink on its own diode (next note but one). Noise rises to 36.7, 29.1 and
 43.0 nV/rtHz at tt, ss_cold and ff_hot, because the wider loads have about
 1.45 times the gm, and the common-mode loop keeps 54.5, 50.7 and 57.4
 degrees (``signoff run signoff/weyra_gm1.toml``). Loads of 1.26 um saved
@@ -695,3 +699,14 @@ bench at ff_hot settles within 10 mV after 5 frames and rests 2.1 mV from
 vcm (``signoff sim signoff/weyra.toml step --corner ff_hot``), and closed at
 tt gives 0.90 uVpp with no mismatch (was 1.57) and n1_cm_start_mv of
 10.7 mV (was 20.4), the rest being the output swing that Cm1 couples in.
+
+Nodes a read as a figure without its prefix
+-------------------------------------------
+
+``make crossings`` at 9b9725e stopped with an exit of 1 on openloop at
+ss_85c_1v62: nodes a sat 0.54 mV from vcm at vicm 0.2 V, and signoff took a
+figure so far under its 30 mV limit for one printed without its unit's
+prefix, so the row was not measured. The figure is right (meas/openloop.tcl
+prints millivolts, and the same row gives 0.92 to 4.0 mV at the sign-off
+corners). Fix: the openloop bench lists nodes_a_error_mv_vicm0 and
+nodes_a_error_mv_vicm200 under as_printed.

@@ -22,12 +22,12 @@ schematic at the typical corner unless the row says otherwise.
      - breaks rejection
      - Floor budget of 1.5 uV, itemised. The closed bench prints
        ripple_off_uvpp beside rejection_db.
-     - closed in the sign-off run of ``.ci/run`` at 081896e (extracted
+     - closed in the sign-off run of ``.ci/run`` at 9b9725e (extracted
        weyra_gm1 and weyra_rrn, six samples): the sample with the largest
-       loop-off ripple gives 44.6 dB at tt (382 uVpp off, 2.24 on), 48.5 dB
-       at ss_cold and 41.3 dB at ff_hot. 10 of 18 samples meet 40 dB. The
-       floor with no mismatch is 0.90, 0.83 and 1.36 uVpp (R9). Open, in
-       signoff/pending.
+       loop-off ripple gives 47.4 dB at tt (715 uVpp off, 3.06 on), 47.0 dB
+       at ss_cold and 45.7 dB at ff_hot. 12 of 18 samples meet 40 dB. The
+       floor with no mismatch is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp
+       (R9). Open, in signoff/pending.
    * - R2
      - The output chopper swaps the chopped-side capacitance between n1_p
        and n1_n, so the first-stage gain after chopping was 150 to 1350 and
@@ -69,8 +69,11 @@ schematic at the typical corner unless the row says otherwise.
        phase where inp drives g_p and +0.167 uV in the other, so the input
        offset is -0.17 uV at tt, -0.11 uV at ss_cold and -0.23 uV at ff_hot.
        The edges peak at 292, 167 and 422 uV. Matched sources leave below
-       1e-9 uV and swapped sources reverse the sign. The closed offset on the
-       extracted core is not run yet.
+       1e-9 uV and swapped sources reverse the sign. The same command at
+       9b9725e, with the present gm1 loads and bias, gives -0.167, -0.108 and
+       -0.225 uV and peaks of 291, 165 and 419 uV. The closed offset on the
+       extracted core is 0.23 to 5.69 uV over the samples in the sign-off
+       run of ``.ci/run`` at 9b9725e (S3).
    * - R5
      - In reset, n1 and the gm_c gates had no DC path, and n1 started near
        mid-supply, where the gm2 pair is off at ss_cold.
@@ -97,8 +100,10 @@ schematic at the typical corner unless the row says otherwise.
      - Loads of L 10 um or more, fold sinks 8 um or more, contributions by
        device.
      - noise at tt: 33.9 nV/rtHz, largest the gm1 loads (15.0 each) and the
-       gm1 pair (14.5 each); 27.9 at ss_cold and 38.5 at ff_hot. Loads are
-       20 um and fold sinks 16 um long.
+       gm1 pair (14.5 each); 27.9 at ss_cold and 38.5 at ff_hot, with loads
+       20 um long. The loads are now 0.84/10 um units for the chopped A1
+       (design notes), and the sign-off run of ``.ci/run`` at 9b9725e gives
+       36.7, 29.1 and 43.1 nV/rtHz. Fold sinks are 16 um long. Met.
    * - R8
      - Offset and floor lie below ngspice's default tolerances, and tighter
        tolerances may break the CI budget.
@@ -125,7 +130,11 @@ schematic at the typical corner unless the row says otherwise.
        from the plate parasitics restored to vcm while n1 rests about 20 mV
        above it. Six test copies are in the design notes. With nodes a
        trimmed onto vcm (R11) the floor is 0.90 uVpp at tt and 1.36 uVpp at
-       ff_hot. Open, listed with rejection.
+       ff_hot. In the sign-off run of ``.ci/run`` at 9b9725e it is 0.87 uVpp
+       at tt, 0.89 to 0.92 at ss_cold and 1.36 to 1.37 at ff_hot (closed
+       without samples). A vcp sink gated by vcm had raised it to 2.24 uVpp
+       at ff_hot, and a shuffle level on vcm cost the gm_c tail its headroom
+       (design notes). Open, listed with rejection.
    * - R10
      - signoff judges rejection on every sample and cannot pick the sample
        with the largest loop-off ripple.
@@ -136,9 +145,9 @@ schematic at the typical corner unless the row says otherwise.
        largest ripple_off_uvpp at each corner and fails below 40 dB or on a
        missing sample. ``make check`` runs it after sign-off. It gates CI
        while the rejection row is listed under the tool rule, and a figure
-       file that can't be read always fails. In ``.ci/run`` at 081896e it
-       picks samples 2, 2 and 4 at tt, ss_cold and ff_hot, which give 44.6,
-       48.5 and 41.3 dB.
+       file that can't be read always fails. In ``.ci/run`` at 9b9725e it
+       picks sample 4 at tt, ss_cold and ff_hot, which gives 47.4, 47.0 and
+       45.7 dB.
    * - R11
      - A passive switched-capacitor CMFB on n1 ties its leak to its time
        constant.
@@ -152,9 +161,11 @@ schematic at the typical corner unless the row says otherwise.
        (254 nA). A trim device beside the loop's tail (M57) now puts nodes a
        within 3.5 mV of vcm at every corner, and n1_cm_start_mv fell from
        20.4 to 10.7 mV at tt (12.3 mV at ff_hot). The rest is the output
-       swing that Cm1 couples in. After the input step the common mode is
-       within 10 mV in 5, 8 and 5 frames at tt, ss_cold and ff_hot. Open,
-       listed for the frame starts of closed.
+       swing that Cm1 couples in. In the sign-off run of ``.ci/run`` at
+       9b9725e it is 11.2 to 15.2 mV without mismatch and up to 60.3 mV on
+       sample 4, where the common mode of nodes a is off. After the input
+       step the common mode is within 10 mV in 5, 8 and 5 frames at tt,
+       ss_cold and ff_hot. Open, listed for the frame starts of closed.
    * - R12
      - A1 of 1000 does not hold at 85 C, and no run shows the chopped A1.
      - eats offset margin
@@ -168,7 +179,11 @@ schematic at the typical corner unless the row says otherwise.
        weyra_gm1 and weyra_rrn (``signoff sim review/weyra_review.toml
        chopped_a1``, also in ``make review``) gives 612, 898 and 325, so the
        drawn core misses at tt as well. Its C_ch is about 0.3 pF against
-       0.21 pF. Open.
+       0.21 pF. With the gm1 loads at 0.84/10 um and the vcp sink on its
+       own diode the extracted core gives 786 at tt and 519 at ff_hot
+       (``signoff sim review/weyra_review.toml chopped_a1 --corner
+       tt,ff_hot --samples 0`` at 9b9725e). C_ch alone caps A1 at about
+       917 and 770. Open, listed.
    * - R13
      - The closed run missed its CPU limit, and the pulse clock holds most
        time points.
@@ -179,9 +194,9 @@ schematic at the typical corner unless the row says otherwise.
        prints chop_phase_error_ns (below 0.0001 ns at every corner). On the
        extracted core KLU and trtol 7 bring a run to 247 to 254 CPU seconds
        at every corner (``signoff sim signoff/weyra.toml closed --corner
-       CORNER --samples 0``, rusage in the deck). Inside ``.ci/run`` on 8
-       cores the same decks took 253 to 279 s in one run and 304 to 353 s in
-       another, so the budget holds only on a quiet machine. Open, listed.
+       CORNER --samples 0``, rusage in the deck). Inside ``.ci/run`` at
+       9b9725e on 8 cores the decks took 269 to 375 s, and the whole run 23.2
+       minutes. Open, listed.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the
@@ -190,10 +205,9 @@ schematic at the typical corner unless the row says otherwise.
      - The sample with the largest loop-off ripple at each corner is never
        listed as a tool case. Another may be, only with loop-off ripple
        below 150 uV and ripple on at most 1.5 uV.
-     - No seed is listed as a tool case. Six of the eight misses of the
-       sign-off run at 081896e would qualify, but ff_hot samples 1 and 5
-       have 1.73 and 1.97 uVpp with reduction on, so the rejection row
-       stands unmet.
+     - No seed is listed as a tool case. Five of the six misses of the
+       sign-off run at 9b9725e would qualify, but ff_hot sample 3 has 1.65
+       uVpp with reduction on, so the rejection row stands unmet.
    * - S2
      - An output step couples through Cm1 into n1_n and shifts the common
        mode of n1 and Cs, which can starve gm_c at ff_hot for milliseconds.
@@ -202,9 +216,9 @@ schematic at the typical corner unless the row says otherwise.
      - The step bench (``signoff sim signoff/weyra.toml step``) steps the
        input by 10 mV after start-up and prints the ripple after the step and
        the frames until the n1 common mode stays within 10 mV of vcm. Ripple
-       after the step is 0.99, 0.86 and 1.46 uV at tt, ss_cold and ff_hot,
+       after the step is 0.89, 0.90 and 1.43 uV at tt, ss_cold and ff_hot,
        and the common mode is within 10 mV after 5, 8 and 5 frames
-       (extracted core). Met.
+       (extracted core, sign-off run of ``.ci/run`` at 9b9725e). Met.
    * - S3
      - No closed run is assigned the extracted core, so the offset row could
        pass on the schematic alone.
@@ -212,4 +226,4 @@ schematic at the typical corner unless the row says otherwise.
      - closed.offset_uv is taken with the extracted weyra_gm1 and weyra_rrn.
      - closed.offset_uv is judged on the extracted weyra_gm1 and weyra_rrn
        over six samples at every corner in the sign-off run of ``.ci/run``
-       at 081896e: 0.10 to 4.81 uV against 15 uV. Met.
+       at 9b9725e: 0.23 to 5.69 uV against 15 uV. Met.

@@ -11,31 +11,31 @@ Weyra is a microwatt chopper-stabilized amplifier for SKY130 with AC-coupled rip
 
 ## Results
 
-Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl, pass DRC and LVS in their own configurations, and every amplifier bench simulates their extracted netlists (capacitance only) with the other blocks as schematics. All figures below come from the `signoff run signoff/weyra.toml` inside `.ci/run` on a clean clone at commit 081896e. Rows with samples use six fixed-seed mismatch samples at each corner. ss_cold is 1.62 V and -40 C with res and cap high, ff_hot 1.98 V and 85 C with res and cap low.
+Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra_gm1.tcl and layout/weyra_rrn.tcl, pass DRC and LVS in their own configurations, and every amplifier bench simulates their extracted netlists (capacitance only) with the other blocks as schematics. All figures below come from the `signoff run` of each configuration inside `.ci/run` on a clean clone at commit 9b9725e (23.2 minutes on 8 cores). Rows with samples use six fixed-seed mismatch samples at each corner. ss_cold is 1.62 V and -40 C with res and cap high, ff_hot 1.98 V and 85 C with res and cap low.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| input offset (offset_uv) | 15 uV or less | 0.49 to 2.44 uV | 0.10 to 2.00 uV | 0.72 to 4.81 uV | met, extracted core |
-| ripple, input-referred (ripple_uvpp) | 60 uVpp or less | 0.88 to 2.41 uVpp | 0.81 to 2.35 uVpp | 1.27 to 3.40 uVpp | met |
-| ripple rejection (rejection_db) | 40 dB or more | 33.6 to 45.3 dB | 33.2 to 48.5 dB | 30.8 to 42.3 dB | missed on 8 of 18 samples, listed |
-| rejection on the sample with the largest loop-off ripple (`make rejection`) | 40 dB or more | 44.6 dB (382 uVpp off) | 48.5 dB (409 uVpp off) | 41.3 dB (395 uVpp off) | met |
-| noise at 50 kHz, estimate from .noise (noise_nv) | 50 nV/rtHz or less | 33.9 nV/rtHz | 27.2 nV/rtHz | 39.4 nV/rtHz | met |
+| input offset (offset_uv) | 15 uV or less | 0.38 to 2.62 uV | 0.23 to 1.69 uV | 0.87 to 5.69 uV | met, extracted core |
+| ripple, input-referred (ripple_uvpp) | 60 uVpp or less | 0.92 to 3.06 uVpp | 0.88 to 3.31 uVpp | 1.38 to 3.87 uVpp | met |
+| ripple rejection (rejection_db) | 40 dB or more | 35.9 to 47.4 dB | 37.3 to 48.9 dB | 29.4 to 45.7 dB | missed on 6 of 18 samples, listed |
+| rejection on the sample with the largest loop-off ripple (`make rejection`) | 40 dB or more | 47.4 dB (715 uVpp off) | 47.0 dB (739 uVpp off) | 45.7 dB (744 uVpp off) | met |
+| noise at 50 kHz, estimate from .noise (noise_nv) | 50 nV/rtHz or less | 36.7 nV/rtHz | 29.1 nV/rtHz | 43.1 nV/rtHz | met |
 | open-loop DC gain (dc_gain_db) | 100 dB or more | 137.3 dB | 137.1 dB | 137.3 dB | met |
-| unity-gain frequency with 10 pF (ugf_khz) | 300 kHz or more | 555 kHz | 580 kHz | 602 kHz | met |
-| phase margin with 10 pF (pm_deg) | 55 degrees or more | 72.7 degrees | 73.2 degrees | 69.2 degrees | met |
-| supply current (supply_ua) | 60 uA or less | 29.7 uA | | | met |
+| unity-gain frequency with 10 pF (ugf_khz) | 300 kHz or more | 556 kHz | 579 kHz | 602 kHz | met |
+| phase margin with 10 pF (pm_deg) | 55 degrees or more | 72.8 degrees | 73.1 degrees | 69.3 degrees | met |
+| supply current (supply_ua) | 60 uA or less | 30.1 uA | | | met |
 | closed-loop gain at 1 kHz, vicm 0 and 0.2 V (gain_db) | 39.5 to 40.1 dB | 39.80 dB | 39.79 dB | 39.82 dB | met |
-| start-up (settle_us) | 1000 us or less | 240 us | 200 us | 240 us | met |
-| ripple after a 10 mV input step (step_ripple) | 60 uV or less | 0.99 uV | 0.86 uV | 1.46 uV | met, own row |
+| start-up (settle_us) | 1000 us or less | 240 us | 200 us | 280 us | met |
+| ripple after a 10 mV input step (step_ripple) | 60 uV or less | 0.89 uV | 0.90 uV | 1.43 uV | met, own row |
 | frames until the n1 common mode is back within 10 mV (step_common_mode) | 10 or less | 5 | 8 | 5 | met, own row |
-| smallest tail, mirror or cascode voltage at vicm 0 and 0.2 V | 0.15 V or more | 0.234 V | 0.151 V | 0.169 V | met, own rows |
-| nodes a from vcm at vicm 0 and 0.2 V | 30 mV or less | 0.8 mV | 3.9 mV | 2.2 mV | met, own rows |
-| common-mode loop of nodes a, phase margin (weyra_gm1, extracted) | 45 degrees or more | 58.0 degrees | 49.0 degrees | 64.7 degrees | met |
-| offset correction gain per frame (weyra_rrn, extracted) | 0.5 to 1.9 | 1.01 | 1.08 | 0.98 | met |
+| smallest tail, mirror or cascode voltage at vicm 0 and 0.2 V | 0.15 V or more | 0.249 V | 0.196 V | 0.168 V | met, own rows |
+| nodes a from vcm at vicm 0 and 0.2 V | 30 mV or less | 1.4 mV | 4.0 mV | 3.7 mV | met, own rows |
+| common-mode loop of nodes a, phase margin (weyra_gm1, extracted) | 45 degrees or more | 54.5 degrees | 50.7 degrees | 57.4 degrees | met |
+| offset correction gain per frame (weyra_rrn, extracted) | 0.5 to 1.9 | 1.22 | 1.36 | 1.18 | met |
 | model against transistors on rejection | 3 dB or less | | | | not built, listed |
 | sequencer bench, slack and routing | | | | | not built, listed |
 
-Rejection misses on samples with little loop-off ripple (41 to 112 uVpp). Six of them would qualify as tool cases, but two at ff_hot have more than 1.5 uVpp with reduction on, so the row stays listed. Without mismatch the floor is 0.90, 0.83 and 1.36 uVpp at tt, ss_cold and ff_hot, set by a glitch where Cs returns. A closed run takes about 250 CPU seconds alone and 253 to 353 s inside CI, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges (made before the trim of nodes a).
+Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Five of them would qualify as tool cases, but ff_hot sample 3 has 1.65 uVpp with reduction on against the 1.5 uVpp of the rule, so the row stays listed. Without mismatch the floor is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp at tt, ss_cold and ff_hot (closed at vicm 0.1 V at tt and at vicm 0 and 0.2 V, where CI runs it), set by glitches where Cs returns. A closed run took 269 to 375 CPU seconds in that run, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges.
 
 | weyra_gm1 | weyra_rrn |
 |---|---|
