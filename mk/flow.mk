@@ -1,0 +1,5 @@
+TCLSH ?= tclsh
+
+.PHONY: flow
+flow:
+	$(TCLSH) flow/run.tcl
