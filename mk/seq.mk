@@ -8,3 +8,7 @@ seq: $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_RTL) mk/seq.mk
 	@mkdir -p $(@D)
 	iverilog -g2012 -s weyra_seq -o $@ $(SEQ_RTL)
+
+.PHONY: seq-test
+seq-test:
+	$(TCLSH) tests/seq/sequencer.tcl

@@ -11,6 +11,8 @@ module weyra_seq (
     output logic clear
 );
 
+    logic chop1_flop, chop2_flop, clear_flop;
+
     // reset release and enable synchronizers
     logic run_meta, run;
     logic rr_meta, rr_sync, rr_frame;
@@ -42,25 +44,25 @@ module weyra_seq (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count    <= IDLE;
-            rr_frame <= 1'b0;
-            frames   <= 2'd0;
-            clear    <= 1'b1;
-            chop1    <= 1'b1;
-            chop2    <= 1'b0;
+            count      <= IDLE;
+            rr_frame   <= 1'b0;
+            frames     <= 2'd0;
+            clear_flop <= 1'b1;
+            chop1_flop <= 1'b1;
+            chop2_flop <= 1'b0;
         end else begin
             count <= count_next;
             // enable changes take effect at the next frame only
             if (count_next == 6'd63)
                 rr_frame <= rr_sync;
-            if (count_next == 6'd0 && clear) begin
+            if (count_next == 6'd0 && clear_flop) begin
                 if (frames == 2'd2)
-                    clear <= 1'b0;
+                    clear_flop <= 1'b0;
                 else
                     frames <= frames + 2'd1;
             end
-            chop1 <= !count_next[4] && count_next[3:0] != 4'd0;
-            chop2 <=  count_next[4] && count_next[3:0] != 4'd0;
+            chop1_flop <= !count_next[4] && count_next[3:0] != 4'd0;
+            chop2_flop <=  count_next[4] && count_next[3:0] != 4'd0;
         end
     end
 
@@ -84,7 +86,15 @@ module weyra_seq (
             gap_fall <= rr_frame && count == 6'd0;
     end
 
-    assign integrate = !(gap_rise || gap_fall);
-    assign shuffle   = gap_rise && gap_fall;
+    // outputs
+    // a reset held low from time zero gives the flops no falling edge in icarus, which
+    // sets every input before its processes start, so they stay unknown until the first
+    // rising clock edge. the outputs take their reset values from rst_n directly, which
+    // changes no cycle, since the flops hold the same values once the reset reaches them.
+    assign chop1     = chop1_flop || !rst_n;
+    assign chop2     = chop2_flop && rst_n;
+    assign integrate = !(gap_rise || gap_fall) || !rst_n;
+    assign shuffle   = gap_rise && gap_fall && rst_n;
+    assign clear     = clear_flop || !rst_n;
 
 endmodule
