@@ -24,3 +24,6 @@ set_false_path -hold -from $inputs
 
 set_output_delay -clock clk -max 60 $outputs
 set_output_delay -clock clk -min 0 $outputs
+
+# rst_n also forces the outputs to their reset values directly, which no clock times
+set_false_path -from [get_ports rst_n] -to $outputs
