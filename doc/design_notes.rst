@@ -710,3 +710,22 @@ prefix, so the row was not measured. The figure is right (meas/openloop.tcl
 prints millivolts, and the same row gives 0.92 to 4.0 mV at the sign-off
 corners). Fix: the openloop bench lists nodes_a_error_mv_vicm0 and
 nodes_a_error_mv_vicm200 under as_printed.
+
+Sequencer outputs unknown from time zero
+----------------------------------------
+
+The reset test holds rst_n low from time zero, as the d_cosim bridge of the
+amplifier benches does. Icarus sets the inputs before any process starts, so
+the flops saw no falling edge of rst_n, and every output stayed unknown until
+the first rising clock edge (integrate until the first falling edge). The
+reset test counted 69 failures and the frame bench 4.
+
+Fix: the five outputs take their reset values from rst_n directly while it
+is low, beside the flops that hold the same values once the reset reaches
+them. A comparison of the old and the new RTL in Icarus under random inputs
+with 260 resets, sampled every 1 ns, found no difference wherever the old
+outputs were known. The flow then timed the new path from rst_n to the
+outputs against their output delay and gave a setup slack of -40.9 ns.
+That path has no clock, so it is a false path in flow/constraint.sdc, and
+the worst setup slack is 19.2 ns again (``signoff sim signoff/weyra.toml
+flow``).

@@ -33,7 +33,9 @@ Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra
 | common-mode loop of nodes a, phase margin (weyra_gm1, extracted) | 45 degrees or more | 54.5 degrees | 50.7 degrees | 57.4 degrees | met |
 | offset correction gain per frame (weyra_rrn, extracted) | 0.5 to 1.9 | 1.22 | 1.36 | 1.18 | met |
 | model against transistors on rejection | 3 dB or less | | | | not built, listed |
-| sequencer bench, slack and routing | | | | | not built, listed |
+| sequencer bench failures (sequencer, no corners) | 0 | 0 | | | met |
+| sequencer setup and hold slack, slow and fast Liberty with 5% derate (flow) | 0 ns or more | 19.2 ns, 0.159 ns | | | met |
+| sequencer routing violations (flow) | 0 | 0 | | | met |
 
 Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Five of them would qualify as tool cases, but ff_hot sample 3 has 1.65 uVpp with reduction on against the 1.5 uVpp of the rule, so the row stays listed. Without mismatch the floor is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp at tt, ss_cold and ff_hot (closed at vicm 0.1 V at tt and at vicm 0 and 0.2 V, where CI runs it), set by glitches where Cs returns. A closed run took 269 to 375 CPU seconds in that run, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges.
 
@@ -41,7 +43,11 @@ Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Fi
 |---|---|
 | ![weyra_gm1 layout](doc/weyra_gm1_layout.png) | ![weyra_rrn layout](doc/weyra_rrn_layout.png) |
 
-Figures that miss, parts that are not built yet (the model, the sequencer bench and flow, two planted faults, the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
+The sequencer rows come from `signoff sim signoff/weyra.toml sequencer` and `signoff sim signoff/weyra.toml flow` at befbd39. The sequencer bench runs rtl/weyra_seq.sv in Icarus Verilog under a checker that watches its outputs over 93 whole frames, with rr_en changed inside frames and resets asserted mid-frame and released at both clock phases, and a reset test that holds rst_n low from time zero and fails on any unknown or floating output. The flow runs the stock OpenROAD flow on sky130_fd_sc_hd and times the routed sequencer at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+
+The real-number model (model/weyra_model.sv, one module a block, driven by rtl/weyra_seq.sv) runs the closed bench's stimulus in Icarus at a fixed step of h/16 and is measured by meas/closed.tcl (`make model-closed`). A 4.6 ms record takes about 12 s and 100 ms about 4 minutes. Its parameters are typical tt values from the design figures until block benches supply them, and its switch-edge charges are placeholders.
+
+Figures that miss, parts that are not built yet (the model bench, the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
 ## Commands
 
@@ -52,6 +58,9 @@ make review   # the design review runs outside CI
 make step     # the input-step bench at typical
 make crossings  # the crossings of the specification's ranges, outside CI
 make rejection  # rejection of the largest loop-off sample, from the last sign-off run
+make seq-test   # the sequencer bench and reset test in Icarus
+make flow       # the sequencer through the OpenROAD flow, with its slack and routing figures
+make model-closed  # the real-number model on the closed bench's stimulus
 ```
 
 `make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/ and the own rejection check, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
@@ -72,7 +81,7 @@ make rejection  # rejection of the largest loop-off sample, from the last sign-o
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of signoff/weyra.limits.toml on the project's own benches, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Magic, KLayout's Python module for the layout pictures, Icarus Verilog, Tcl 8.6, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl) and stops with a message when a tool is missing.
+The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim on Icarus for the sequencer), xschem with the SKY130 symbols, Magic, KLayout's Python module for the layout pictures, Icarus Verilog, Tcl 8.6, OpenROAD with OpenSTA and Yosys (read_slang), the stock OpenROAD-flow-scripts under `$FLOW_HOME` with the sky130hd platform, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls (make, patch, tcl) and stops with a message when a tool is missing.
 
 ## Layout of the repository
 
@@ -82,11 +91,14 @@ The rest comes with the machine: ngspice 45 with its XSPICE code models (d_cosim
 | spice/ | weyra_core.spice (the analog blocks wired) and weyra.spice (core and sequencer) |
 | layout/ | Magic scripts of the drawn core (weyra_gm1, weyra_rrn) and the picture script |
 | rtl/ | weyra_seq.sv, the sequencer |
+| model/ | the real-number model and its closed-loop testbench |
+| flow/ | the OpenROAD flow configuration, constraints and the scripts that read its slack and routing figures |
 | benches/ | ngspice decks: closed, openloop (with the headroom of every tail and cascode), noise, startup, step, the loop benches of weyra_gm1 and weyra_rrn, and the review runs |
 | meas/ | Tcl measurement scripts, tested by tests/*.test |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | review/ | the configurations of the design review runs, which CI does not run |
 | crossings/ | the configuration of the crossings and the script that writes doc/crossings.rst |
-| tests/faults/ | planted faults, applied by signoff to a copy (a swapped feedforward pair, a CHOUT switch on the wrong drive in the layout of weyra_rrn) |
+| tests/seq/ | the sequencer's checker, frame bench and reset test |
+| tests/faults/ | planted faults, applied by signoff to a copy (a swapped feedforward pair, a CHOUT switch on the wrong drive and a gm_c tail drawn too short in the layout of weyra_rrn, the break before chop2 removed in the sequencer) |
 | tests/cases/ | inputs of the own rejection check's tests |
 | doc/ | design review, design notes, crossings and the layout pictures |
