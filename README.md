@@ -37,7 +37,7 @@ Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra
 | sequencer setup and hold slack, slow and fast Liberty with 5% derate (flow) | 0 ns or more | 19.2 ns, 0.159 ns | | | met |
 | sequencer routing violations (flow) | 0 | 0 | | | met |
 
-Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Five of them would qualify as tool cases, but ff_hot sample 3 has 1.65 uVpp with reduction on against the 1.5 uVpp of the rule, so the row stays listed. Without mismatch the floor is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp at tt, ss_cold and ff_hot (closed at vicm 0.1 V at tt and at vicm 0 and 0.2 V, where CI runs it), set by glitches where Cs returns. A closed run took 269 to 375 CPU seconds in that run, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges.
+Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Five of them would qualify as tool cases, but ff_hot sample 3 has 1.65 uVpp with reduction on against the 1.5 uVpp of the rule, so the row stays listed. Without mismatch the floor is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp at tt, ss_cold and ff_hot (closed at vicm 0.1 V at tt and at vicm 0 and 0.2 V, where CI runs it), set by glitches where Cs returns. A closed run took 269 to 375 CPU seconds in that run, against a budget of 300 s. doc/design_notes.rst gives each failure met with its cause and fix, doc/design_review.rst the review findings with their runs, and doc/crossings.rst the crossings of the specification's ranges (`make crossings` at a10abd9: every row that a run without mismatch can judge is met, with 0.158 V of headroom at ss, 85 C and 1.62 V, and a floor of 1.02 to 1.31 uVpp).
 
 | weyra_gm1 | weyra_rrn |
 |---|---|
