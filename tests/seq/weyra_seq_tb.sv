@@ -81,6 +81,15 @@ module weyra_seq_tb;
         half_periods(length);
     endtask
 
+    task automatic glitch_reset(input int target);
+        move_to(target, 100.0);
+        rst_n = 1'b0;
+        #50.0;
+        rst_n = 1'b1;
+        find_frame();
+        skip_frames(3);
+    endtask
+
     task automatic finish();
         if (frames < MIN_FRAMES)
             miss($sformatf("only %0d frames were checked", frames));
@@ -135,18 +144,8 @@ module weyra_seq_tb;
         skip_frames(3);
 
         // resets shorter than one h, in chop1 and in the shuffle
-        move_to(40, 100.0);
-        rst_n = 1'b0;
-        #50.0;
-        rst_n = 1'b1;
-        find_frame();
-        skip_frames(3);
-        move_to(1, 100.0);
-        rst_n = 1'b0;
-        #50.0;
-        rst_n = 1'b1;
-        find_frame();
-        skip_frames(3);
+        glitch_reset(40);
+        glitch_reset(1);
 
         // reset during chop2, released 5 ns after a rising edge
         assert_reset(50, 20.0, 3);
