@@ -12,7 +12,7 @@ module weyra_model_closed #(
 
     logic clk = 1'b0, rst_n = 1'b0, rr_en = 1'b1, tick;
     real inp = vicm, inn, out, i_load;
-    real stop, toff, write_from;
+    real stop, toff, write_from, tone, amplitude, level;
     int decimate, steps = 0, file;
     string data;
 
@@ -38,6 +38,12 @@ module weyra_model_closed #(
             write_from = 0.0;
         if (!$value$plusargs("decimate=%d", decimate))
             decimate = 2;
+        if (!$value$plusargs("tone=%f", tone))
+            tone = 1e3;
+        if (!$value$plusargs("amplitude=%f", amplitude))
+            amplitude = 1e-3;
+        if (!$value$plusargs("dc=%f", level))
+            level = 5e-3;
         file = $fopen(data, "w");
         if (file == 0) begin
             $display("weyra_model_closed: error: cannot open %s", data);
@@ -45,19 +51,23 @@ module weyra_model_closed #(
         end
         $fdisplay(file, "time vdiff vout n1d n1cm gccm idd chop1 chop2 vcm integrate");
 
-        // reset at 5 us, rr_en low 0.1 ms ahead of the off-window, as in benches/closed.sp
+        // reset at 5 us, rr_en low 0.1 ms ahead of the off-window, as in benches/closed.sp.
+        // rr_en stays high when toff lies past the stop time.
         #5000 rst_n = 1'b1;
-        #((toff - 0.1e-3) * 1e9 - 5000) rr_en = 1'b0;
+        if (toff < stop) begin
+            #((toff - 0.1e-3) * 1e9 - 5000) rr_en = 1'b0;
 
-        // one written step past the stop time, so the off-window ends inside the data
-        #((stop - toff + 0.1e-3) * 1e9 + decimate * step * 1e9 + 5);
+            // one written step past the stop time, so the off-window ends inside the data
+            #((stop - toff + 0.1e-3) * 1e9 + decimate * step * 1e9 + 5);
+        end else
+            #(stop * 1e9 - 5000 + decimate * step * 1e9 + 5);
         $fclose(file);
         $finish;
     end
 
     // the input moves between the two halves of a step, so both read one value
     always @(negedge tick)
-        inp <= vicm + 5e-3 + 1e-3 * $sin(2.0 * PI * 1e3 * $realtime * 1e-9);
+        inp <= vicm + level + amplitude * $sin(2.0 * PI * tone * $realtime * 1e-9);
 
     always @(posedge tick) begin
         if (steps % decimate == 0 && $realtime * 1e-9 >= write_from)
