@@ -47,7 +47,7 @@ The sequencer rows come from `signoff sim signoff/weyra.toml sequencer` and `sig
 
 The real-number model (model/weyra_model.sv, one module a block, driven by rtl/weyra_seq.sv) runs the closed bench's stimulus in Icarus at a fixed step of h/16 and is measured by meas/closed.tcl (`make model-closed`). A 4.6 ms record takes about 12 s and 100 ms about 4 minutes. Its parameters are typical tt values from the design figures until block benches supply them, and its switch-edge charges are placeholders.
 
-The ripple-reduction loop samples the first-stage output once per frame (25 kHz), so an input tone near the chopping frequency appears at the output at its distance from f_ch and at the alias of that distance (AC Coupled Ripple Reduction Method for Chopper-Stabilized Amplifiers, section 4.2). `make intermod` sweeps 24 tones around 37.5 and 62.5 kHz on the model in the closed loop. The larger product lies 21.4 to 25 dB below the tone from 35.5 to 64.5 kHz, referred to the input. At 63.5 kHz the transistors at tt (extracted core, `make intermod-transistor`) give -24.7 dB at 11.5 kHz against -24.0 dB from the model. With rr_en low neither product is present.
+The ripple-reduction loop samples the first-stage output once per frame (25 kHz), so an input tone near the chopping frequency appears at the output at its distance from f_ch and at the alias of that distance (AC Coupled Ripple Reduction Method for Chopper-Stabilized Amplifiers, section 4.2). `make intermod` sweeps 24 tones around 37.5 and 62.5 kHz on the model in the closed loop. For tones from 35.5 to 64.5 kHz the larger product, referred to the input through the gain of 100, lies 21.4 to 26.0 dB below the tone. At 63.5 kHz the transistors at tt (extracted core, `make intermod-transistor`) give -24.7 dB at 11.5 kHz against -24.0 dB from the model. With rr_en low neither product is present.
 
 ![intermodulation](doc/intermod.png)
 
