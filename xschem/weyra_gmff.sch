@@ -4,29 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {0.5 uA} -60 90 0 0 0.25 0.25 {layer=8}
-T {gm_ff near gm1 Cm2 / Cm1} 280 90 0 0 0.25 0.25 {layer=8}
-T {weyra_gmff} -340 -160 0 0 0.6 0.6 {}
-N 20 30 20 50 {lab=tail}
-N -20 0 -40 0 {lab=vbp}
-N 20 -30 20 -50 {lab=vdd}
-N 20 0 140 0 {lab=vdd}
-N 360 30 360 50 {lab=f_p}
-N 320 0 300 0 {lab=inp}
-N 360 -30 360 -50 {lab=tail}
-N 360 0 480 0 {lab=tail}
-N 700 30 700 50 {lab=f_n}
-N 660 0 640 0 {lab=inn}
-N 700 -30 700 -50 {lab=tail}
-N 700 0 820 0 {lab=tail}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd sim_pinnumber=1}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=inp sim_pinnumber=3}
-C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=inn sim_pinnumber=4}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=f_p sim_pinnumber=5}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=f_n sim_pinnumber=6}
-C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=vbp sim_pinnumber=7}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+T {0.5 uA} 450 -150 0 0 0.25 0.25 {layer=8}
+T {gm_ff near gm1 Cm2 / Cm1} 260 40 0 0 0.25 0.25 {layer=8}
+T {weyra_gmff} 40 -340 0 0 0.6 0.6 {}
+C {devices/iopin.sym} 40 -220 0 1 {name=p1 lab=vdd sim_pinnumber=1}
+C {devices/iopin.sym} 40 200 0 1 {name=p2 lab=vss sim_pinnumber=2}
+C {devices/ipin.sym} 80 0 0 0 {name=p3 lab=inp sim_pinnumber=3}
+C {devices/ipin.sym} 600 0 0 1 {name=p4 lab=inn sim_pinnumber=4}
+C {devices/iopin.sym} 680 120 0 0 {name=p5 lab=f_p sim_pinnumber=5}
+C {devices/iopin.sym} 680 80 0 0 {name=p6 lab=f_n sim_pinnumber=6}
+C {devices/ipin.sym} 120 -140 0 0 {name=p7 lab=vbp sim_pinnumber=7}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -140 0 0 {name=M1
 W=4
 L=4
 nf=1
@@ -42,7 +30,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2
 W=20
 L=4
 nf=1
@@ -58,7 +46,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 680 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 1 {name=M3
 W=20
 L=4
 nf=1
@@ -74,15 +62,29 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l1 lab=tail}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l2 lab=vbp}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 140 0 0 1 {name=l4 lab=vdd}
-C {devices/lab_pin.sym} 360 50 0 1 {name=l5 lab=f_p}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=inp}
-C {devices/lab_pin.sym} 360 -50 0 1 {name=l7 lab=tail}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l8 lab=tail}
-C {devices/lab_pin.sym} 700 50 0 1 {name=l9 lab=f_n}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l10 lab=inn}
-C {devices/lab_pin.sym} 700 -50 0 1 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=tail}
+N 40 -220 340 -220 {lab=vdd}
+N 340 -220 370 -220 {lab=vdd}
+N 370 -220 680 -220 {lab=vdd}
+N 340 -170 340 -220 {lab=vdd}
+N 340 -140 370 -140 {lab=vdd}
+N 370 -140 370 -220 {lab=vdd}
+N 120 -140 300 -140 {lab=vbp}
+N 340 -110 340 -60 {lab=tail}
+N 220 -60 250 -60 {lab=tail}
+N 250 -60 340 -60 {lab=tail}
+N 340 -60 430 -60 {lab=tail}
+N 430 -60 460 -60 {lab=tail}
+N 220 -30 220 -60 {lab=tail}
+N 220 0 250 0 {lab=tail}
+N 250 0 250 -60 {lab=tail}
+N 460 -30 460 -60 {lab=tail}
+N 460 0 430 0 {lab=tail}
+N 430 0 430 -60 {lab=tail}
+N 80 0 180 0 {lab=inp}
+N 500 0 600 0 {lab=inn}
+N 220 30 220 120 {lab=f_p}
+N 220 120 680 120 {lab=f_p}
+N 460 30 460 80 {lab=f_n}
+N 460 80 680 80 {lab=f_n}
+N 40 200 680 200 {lab=vss}
+C {devices/lab_pin.sym} 340 -60 0 1 {name=l1 lab=tail}
