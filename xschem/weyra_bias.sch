@@ -8,7 +8,7 @@ T {bench current, 1 uA} 310 -210 0 0 0.25 0.25 {layer=8}
 T {1 uA into the vbn diode} 610 -210 0 0 0.25 0.25 {layer=8}
 T {unit nmos density of the fold sinks} 610 190 0 0 0.25 0.25 {layer=8}
 T {0.5 uA, same density as XM0} 1010 -210 0 0 0.25 0.25 {layer=8}
-T {0.5 uA} 3470 -210 0 0 0.25 0.25 {layer=8}
+T {0.5 uA} 1010 190 0 0 0.25 0.25 {layer=8}
 T {0.25 uA} 1360 -210 0 0 0.25 0.25 {layer=8}
 T {weak inversion, about 0.45 V} 1360 190 0 0 0.25 0.25 {layer=8}
 T {0.125 uA} 1710 -210 0 0 0.25 0.25 {layer=8}

@@ -564,19 +564,19 @@ C {devices/lab_pin.sym} 980 -220 0 1 {name=l4 lab=n1_p}
 C {devices/lab_pin.sym} 380 -140 0 1 {name=l5 lab=vcn}
 N 1800 -200 1800 -130 {lab=n1_p}
 N 1800 -70 1800 200 {lab=vss}
-C {devices/lab_pin.sym} 1800 -200 0 0 {name=l7 lab=n1_p}
+C {devices/lab_pin.sym} 1800 -200 0 0 {name=l6 lab=n1_p}
 N 2000 -200 2000 -130 {lab=n1_n}
 N 2000 -70 2000 200 {lab=vss}
-C {devices/lab_pin.sym} 2000 -200 0 0 {name=l8 lab=n1_n}
+C {devices/lab_pin.sym} 2000 -200 0 0 {name=l7 lab=n1_n}
 N 2200 -200 2200 -130 {lab=f_p}
 N 2200 -70 2200 200 {lab=vss}
-C {devices/lab_pin.sym} 2200 -200 0 0 {name=l9 lab=f_p}
+C {devices/lab_pin.sym} 2200 -200 0 0 {name=l8 lab=f_p}
 N 2400 -200 2400 -130 {lab=f_n}
 N 2400 -70 2400 200 {lab=vss}
-C {devices/lab_pin.sym} 2400 -200 0 0 {name=l10 lab=f_n}
+C {devices/lab_pin.sym} 2400 -200 0 0 {name=l9 lab=f_n}
 N 2600 -200 2600 -130 {lab=x}
 N 2600 -70 2600 200 {lab=vss}
-C {devices/lab_pin.sym} 2600 -200 0 0 {name=l11 lab=x}
+C {devices/lab_pin.sym} 2600 -200 0 0 {name=l10 lab=x}
 N -2350 -260 -2280 -260 {lab=vcm}
 N -2350 -380 -1880 -380 {lab=vcm}
 N -2350 -480 -2350 -260 {lab=vcm}
@@ -595,10 +595,10 @@ N -2050 -130 -2050 200 {lab=vss}
 N -2250 -300 -2250 -330 {lab=c1_on}
 N -1650 -300 -1650 -330 {lab=c2_on}
 N -1850 -420 -1850 -450 {lab=cl_on}
-C {devices/lab_pin.sym} -2250 -330 0 0 {name=l12 lab=c1_on}
-C {devices/lab_pin.sym} -1650 -330 0 0 {name=l13 lab=c2_on}
-C {devices/lab_pin.sym} -1850 -450 0 0 {name=l14 lab=cl_on}
-C {devices/lab_pin.sym} -2050 -220 0 0 {name=l15 lab=r_p}
+C {devices/lab_pin.sym} -2250 -330 0 0 {name=l11 lab=c1_on}
+C {devices/lab_pin.sym} -1650 -330 0 0 {name=l12 lab=c2_on}
+C {devices/lab_pin.sym} -1850 -450 0 0 {name=l13 lab=cl_on}
+C {devices/lab_pin.sym} -2050 -220 0 0 {name=l14 lab=r_p}
 N -1100 -260 -1030 -260 {lab=vcm}
 N -1100 -380 -630 -380 {lab=vcm}
 N -1100 -480 -1100 -260 {lab=vcm}
@@ -617,10 +617,10 @@ N -800 -130 -800 200 {lab=vss}
 N -1000 -300 -1000 -330 {lab=c1_on}
 N -400 -300 -400 -330 {lab=c2_on}
 N -600 -420 -600 -450 {lab=cl_on}
-C {devices/lab_pin.sym} -1000 -330 0 0 {name=l16 lab=c1_on}
-C {devices/lab_pin.sym} -400 -330 0 0 {name=l17 lab=c2_on}
-C {devices/lab_pin.sym} -600 -450 0 0 {name=l18 lab=cl_on}
-C {devices/lab_pin.sym} -800 -220 0 0 {name=l19 lab=r_n}
+C {devices/lab_pin.sym} -1000 -330 0 0 {name=l15 lab=c1_on}
+C {devices/lab_pin.sym} -400 -330 0 0 {name=l16 lab=c2_on}
+C {devices/lab_pin.sym} -600 -450 0 0 {name=l17 lab=cl_on}
+C {devices/lab_pin.sym} -800 -220 0 0 {name=l18 lab=r_n}
 N -2350 -480 -1100 -480 {lab=vcm}
 N -2410 -480 -2350 -480 {lab=vcm}
 N -1450 -130 -1450 200 {lab=vss}
@@ -650,8 +650,8 @@ N -4400 -150 -4320 -150 {lab=chop1}
 N -4260 -150 -4170 -150 {lab=c1_n}
 N -4170 -150 -4080 -150 {lab=c1_n}
 N -4020 -150 -3940 -150 {lab=c1_on}
-C {devices/lab_pin.sym} -4170 -150 0 0 {name=l20 lab=c1_n}
-C {devices/lab_pin.sym} -3940 -150 0 1 {name=l21 lab=c1_on}
+C {devices/lab_pin.sym} -4170 -150 0 0 {name=l19 lab=c1_n}
+C {devices/lab_pin.sym} -3940 -150 0 1 {name=l20 lab=c1_on}
 N -3660 -330 -3660 -560 {lab=vdd}
 N -3660 -300 -3630 -300 {lab=vdd}
 N -3630 -300 -3630 -560 {lab=vdd}
@@ -676,8 +676,8 @@ N -3800 -150 -3720 -150 {lab=chop2}
 N -3660 -150 -3570 -150 {lab=c2_n}
 N -3570 -150 -3480 -150 {lab=c2_n}
 N -3420 -150 -3340 -150 {lab=c2_on}
-C {devices/lab_pin.sym} -3570 -150 0 0 {name=l22 lab=c2_n}
-C {devices/lab_pin.sym} -3340 -150 0 1 {name=l23 lab=c2_on}
+C {devices/lab_pin.sym} -3570 -150 0 0 {name=l21 lab=c2_n}
+C {devices/lab_pin.sym} -3340 -150 0 1 {name=l22 lab=c2_on}
 N -3060 -330 -3060 -560 {lab=vdd}
 N -3060 -300 -3030 -300 {lab=vdd}
 N -3030 -300 -3030 -560 {lab=vdd}
@@ -702,5 +702,5 @@ N -3200 -150 -3120 -150 {lab=clear}
 N -3060 -150 -2970 -150 {lab=cl_n}
 N -2970 -150 -2880 -150 {lab=cl_n}
 N -2820 -150 -2740 -150 {lab=cl_on}
-C {devices/lab_pin.sym} -2970 -150 0 0 {name=l24 lab=cl_n}
-C {devices/lab_pin.sym} -2740 -150 0 1 {name=l25 lab=cl_on}
+C {devices/lab_pin.sym} -2970 -150 0 0 {name=l23 lab=cl_n}
+C {devices/lab_pin.sym} -2740 -150 0 1 {name=l24 lab=cl_on}
