@@ -31,9 +31,11 @@ Vinp inp ref 0
 Rinn ref inn 5k
 Xgm1 vdd 0 inp inn a_p a_n chop1 chop2 integrate vbp vcp vcn vcm weyra_gm1
 Xrrn vdd 0 a_p a_n n1_p n1_n chop1 chop2 integrate shuffle clear rr_en vbp vcm vsh weyra_rrn
+* a_n mirrors a_p about vcm, so a difference leaves the common-mode loop of gm1 alone
+* and its unit mismatch out of R_a
 Ea acm 0 vol={v(vcm)}
 Va_p a_p acm 0
-Va_n a_n acm 0
+Ea_n a_n acm vol={-v(a_p, acm)}
 Rn1_p n1_p vcm 1g
 Rn1_n n1_n vcm 1g
 
@@ -62,7 +64,7 @@ foreach state 1 0
   alterparam state = $state
   reset
   dc vinp -1m 1m 1m
-  let ia = i(va_p)-i(va_n)
+  let ia = i(va_p)-i(ea_n)
   let gm1_slope = (ia[2]-ia[0])/2m
   let gm1_zero = ia[1]
   let ix = i(vx)
@@ -71,8 +73,8 @@ foreach state 1 0
   echo gm1_zero_s{$state} = $&gm1_zero
   echo gmff_slope_s{$state} = $&gmff_slope
   dc va_p -10m 10m 10m
-  let ia = i(va_p)-i(va_n)
-  let ga = (ia[2]-ia[0])/20m
+  let ia = i(va_p)-i(ea_n)
+  let ga = (ia[2]-ia[0])/40m
   echo ga_s{$state} = $&ga
   dc vn1_p -1m 1m 1m
   let ix = i(vx)
