@@ -142,6 +142,8 @@ measure::main {
         gm1_zero_s1 gm1_slope_s0 gm1_zero_s0 gmff_slope_s1 ga_s1 ga_s0 gm2_slope_s1 gx_s1}]
     set gmc [figures [simulate model_gmc benches/model_gmc.sp] {gmc_slope gmc_high gmc_low}]
     simulate model_edges benches/model_edges.sp
+
+    # frames 3 and 4, after the two frames of clear
     set edges [figures [run measure_edges [list tclsh [file join $root meas edges.tcl] \
         --data [file join $directory model_edges.dat] --first [expr {3 * 40e-6}]]] {
         charge_integrate_fall_fc charge_integrate_rise_fc shuffle_step_mv
@@ -157,6 +159,8 @@ measure::main {
     set conductance [expr {-0.5 * ($ga_s1 + $ga_s0)}]
     set gm_c [expr {abs($gmc_slope)}]
     set reach [tanh_reach $gm_c 0.2 [expr {min(abs($gmc_high), abs($gmc_low))}]]
+    # the gm_c hold capacitor is taken as drawn, and the fold conductance keeps its fit to
+    # dc_gain_db, so gx from the held-x bench is printed only
     set c_hold 0.5e-12
     set parameters [dict create \
         dut.vcm $vcm_v dut.vsh $vsh_v \
@@ -213,7 +217,7 @@ measure::main {
         measure::figure $name [set $name]
     }
 
-    # figures
+    # model against transistors
     foreach name $closed_names {
         measure::figure model_$name [dict get $model $name]
         measure::figure transistor_$name [dict get $transistors $name]
