@@ -729,3 +729,34 @@ outputs against their output delay and gave a setup slack of -40.9 ns.
 That path has no clock, so it is a false path in flow/constraint.sdc, and
 the worst setup slack is 19.2 ns again (``signoff sim signoff/weyra.toml
 flow``).
+
+Model against the transistors on rejection
+------------------------------------------
+
+The model bench (model/bench.tcl) measures the model's parameters on each
+sample with three short block decks, runs the model, and runs the closed
+deck of the transistors on the same sample. The loop-off ripple agrees
+within 1.1 dB at every corner, so the block decks draw the same mismatch as
+the closed deck (they place the gain network and the six blocks in the same
+order). The ripple with reduction on does not: 0.43 to 0.98 uVpp on the
+model against 0.88 to 2.20 uVpp on the transistors, which gives a
+rejection_error_db of 0.19 to 13.4 dB against 3 dB (``signoff sim
+signoff/weyra.toml model --corner tt,ss_cold,ff_hot --samples 2``).
+
+The synchronous averages of tt sample 2 show the cause. When integrate
+falls together with chop2, n1 jumps by about 90 uV within 1 ns and
+overshoots by about 150 uV some 0.2 us later, and a narrow spike of 0.6 to
+2.3 uV input-referred follows where Cs returns. The edge deck holds nodes a
+and n1 on vcm, so it measures only the net charge of each edge (+1.67 fC
+into nodes a when integrate falls), and the model lumps each charge into one
+step of h/16. The charge that the node voltages set during the gap, on the
+182 fF of bottom plate, is missed. The next attempt measures the edge
+charges with nodes a and Cs on their own capacitance, or gives the model a
+charge on n1 at the fall of integrate and spreads the return of Cs over
+several steps.
+
+Two faults of the first deck were found on the way. R_a taken from a step
+of one side alone read -27 nS, because the mismatch of the common-mode loop
+of nodes a then dominates, so the step is now applied symmetrically about
+vcm. A first run left the sequencer's co-simulation unloaded, which is now
+an error of the bench.
