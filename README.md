@@ -32,7 +32,7 @@ Release 0.2 draws the core: weyra_gm1 and weyra_rrn are laid out by layout/weyra
 | nodes a from vcm at vicm 0 and 0.2 V | 30 mV or less | 1.4 mV | 4.0 mV | 3.7 mV | met, own rows |
 | common-mode loop of nodes a, phase margin (weyra_gm1, extracted) | 45 degrees or more | 54.5 degrees | 50.7 degrees | 57.4 degrees | met |
 | offset correction gain per frame (weyra_rrn, extracted) | 0.5 to 1.9 | 1.22 | 1.36 | 1.18 | met |
-| model against transistors on rejection | 3 dB or less | | | | not built, listed |
+| model against transistors on rejection, samples 1 and 2 (rejection_error_db) | 3 dB or less | 5.74, 5.25 dB | 0.19, 7.59 dB | 13.36, 6.09 dB | missed, listed |
 | sequencer bench failures (sequencer, no corners) | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow and fast Liberty with 5% derate (flow) | 0 ns or more | 19.2 ns, 0.159 ns | | | met |
 | sequencer routing violations (flow) | 0 | 0 | | | met |
@@ -45,13 +45,13 @@ Rejection misses on six samples with little loop-off ripple (49 to 113 uVpp). Fi
 
 The sequencer rows come from `signoff sim signoff/weyra.toml sequencer` and `signoff sim signoff/weyra.toml flow` at befbd39. The sequencer bench runs rtl/weyra_seq.sv in Icarus Verilog under a checker that watches its outputs over 93 whole frames, with rr_en changed inside frames and resets asserted mid-frame and released at both clock phases, and a reset test that holds rst_n low from time zero and fails on any unknown or floating output. The flow runs the stock OpenROAD flow on sky130_fd_sc_hd and times the routed sequencer at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
 
-The real-number model (model/weyra_model.sv, one module a block, driven by rtl/weyra_seq.sv) runs the closed bench's stimulus in Icarus at a fixed step of h/16 and is measured by meas/closed.tcl (`make model-closed`). A 4.6 ms record takes about 12 s and 100 ms about 4 minutes. Its parameters are typical tt values from the design figures until block benches supply them, and its switch-edge charges are placeholders.
+The real-number model (model/weyra_model.sv, one module a block, driven by rtl/weyra_seq.sv) runs the closed bench's stimulus in Icarus at a fixed step of h/16 and is measured by meas/closed.tcl (`make model-closed`). A 4.6 ms record takes about 12 s and 100 ms about 4 minutes. The model bench (model/bench.tcl, a command bench of signoff) measures the model's parameters on each corner and sample with three short block decks, runs the model, and runs the transistors' closed deck on the same sample. The model rows come from `signoff sim signoff/weyra.toml model --corner tt,ss_cold,ff_hot --samples 2` on the branch merged at 88996a8. The loop-off ripple agrees within 1.1 dB, but the model gives about half the ripple with reduction on, because the fast transients at the integrate gap are not in it yet.
 
 The ripple-reduction loop samples the first-stage output once per frame (25 kHz), so an input tone near the chopping frequency appears at the output at its distance from f_ch and at the alias of that distance (AC Coupled Ripple Reduction Method for Chopper-Stabilized Amplifiers, section 4.2). `make intermod` sweeps 24 tones around 37.5 and 62.5 kHz on the model in the closed loop. For tones from 35.5 to 64.5 kHz the larger product, referred to the input through the gain of 100, lies 21.4 to 26.0 dB below the tone. At 63.5 kHz the transistors at tt (extracted core, `make intermod-transistor`) give -24.7 dB at 11.5 kHz against -24.0 dB from the model. With rr_en low neither product is present.
 
 ![intermodulation](doc/intermod.png)
 
-Figures that miss, parts that are not built yet (the model bench, the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
+Figures that miss, parts that are not built yet (the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
 ## Commands
 
