@@ -80,9 +80,11 @@ foreach state 1 0
   alterparam state = $state
   reset
   ac dec 20 0.01 100meg
-  let gain_db = vdb(out)-vdb(inp)
-  let phase_deg = 180/pi*(cph(v(out))-cph(v(inp)))
-  let a1_db = vdb(xdut.n1_p, xdut.n1_n)-vdb(inp)
+  * the dc loop feeds part of out back to inn below about 0.1 Hz, so gain is
+  * taken against the difference at the pins
+  let gain_db = vdb(out)-vdb(inp, inn)
+  let phase_deg = 180/pi*(cph(v(out))-cph(v(inp)-v(inn)))
+  let a1_db = vdb(xdut.n1_p, xdut.n1_n)-vdb(inp, inn)
   if $state = 1
     wrdata openloop_s1.dat gain_db phase_deg a1_db
   else

@@ -40,8 +40,16 @@ Open-loop bench latched
 The open-loop bench first closed its loop at DC through 1 GOhm. Leakage of
 a few pA at the input pins dropped 7.5 mV across it, which the open-loop
 gain drove to the rail. The bench now closes the loop through 1 MOhm with
-a 1 F capacitor at the inverting input, which keeps the loop open above
-1 uHz.
+a 1 F capacitor at the inverting input. The pole of that network sits at
+0.16 uHz, but with the amplifier's gain the loop still crosses unity near
+0.03 Hz, so below about 0.1 Hz part of the output reaches inn. The bench
+took the gain against inp alone, so dc_gain_db read 137.1 to 137.3 dB at
+0.01 Hz at every corner, a figure of the bench, with a phase of +87 to +90
+degrees there. The gain, phase and a1_db are now taken against the
+difference of inp and inn at the pins, which gives 153.4, 154.1 and 153.0
+dB at tt, ss_cold and ff_hot with unchanged ugf and phase margin
+(``signoff sim signoff/weyra.toml openloop --corner tt,ss_cold,ff_hot
+--samples 0``).
 
 Fold mirror offset and pole
 ---------------------------
