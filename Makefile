@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 closed: build
 	signoff sim signoff/weyra.toml closed --corner tt --samples 0
 
-include mk/netlist.mk mk/seq.mk mk/meas.mk mk/layout.mk mk/verify.mk mk/flow.mk mk/model.mk mk/intermod.mk
+include mk/netlist.mk mk/seq.mk mk/meas.mk mk/layout.mk mk/verify.mk mk/flow.mk mk/model.mk mk/intermod.mk mk/datasheet.mk
 
 build: netlist seq layout
 

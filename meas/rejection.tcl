@@ -116,7 +116,11 @@ proc rejection::judge {arguments} {
     return $misses
 }
 
-# a run that can't be read exits 2, a miss exits 1
+# a run that can't be read exits 2, a miss exits 1. other scripts source this file
+# for its readers, and then nothing below runs.
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 if {[catch {rejection::judge $argv} misses]} {
     puts stderr "[file tail $argv0]: error: $misses"
     exit 2

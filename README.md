@@ -1,6 +1,6 @@
 # Weyra
 
-Weyra is a microwatt chopper-stabilized amplifier for SKY130 with AC-coupled ripple reduction. It senses the laser bias current across a low-side on-chip shunt in an optical transceiver, with an input common mode of 0 to 0.2 V. The first stage is chopped at 50 kHz. Series capacitors Cs integrate its output current, and once in every frame of two chopping periods a shuffle phase moves their voltage onto a corrective transconductance gm_c, which cancels the offset and 1/f noise of the first stage while the chopped signal integrates to zero (AC Coupled Ripple Reduction Method for Chopper-Stabilized Amplifiers, section 4.1).
+Weyra is a microwatt chopper-stabilized amplifier for SKY130 with AC-coupled ripple reduction. It senses the laser bias current across a low-side on-chip shunt in an optical transceiver, with an input common mode of 0 to 0.2 V. The first stage is chopped at 50 kHz. Series capacitors Cs integrate its output current, and once in every frame of two chopping periods a shuffle phase moves their voltage onto a corrective transconductance gm_c, which cancels the offset and 1/f noise of the first stage while the chopped signal integrates to zero (AC Coupled Ripple Reduction Method for Chopper-Stabilized Amplifiers, section 4.1). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  inp,inn -+-[CHIN]-[gm1]-a-[Cs]-b-[CHOUT]-n1-[gm2]-f-[fold]-x-[out]-+- out
@@ -66,6 +66,7 @@ make seq-test   # the sequencer bench and reset test in Icarus
 make flow       # the sequencer through the OpenROAD flow, with its slack and routing figures
 make model-closed  # the real-number model on the closed bench's stimulus
 make intermod   # the intermodulation sweep on the model, plotted into doc/intermod.png
+make datasheet  # the datasheet's curves, schematic pictures and characteristics table
 ```
 
 `make` runs `signoff sim signoff/weyra.toml closed --corner tt --samples 0`. `make check` runs the Tcl measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/ and the own rejection check, then prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
