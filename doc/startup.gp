@@ -1,5 +1,4 @@
-# output from the supply ramp on, frame means and samples alike, with data and image
-# given by -e
+# output from the supply ramp on, with data and image given by -e
 if (!exists("data") || !exists("image")) {
     print "startup.gp: error: give data and image with -e"
     exit status 1
