@@ -51,7 +51,7 @@ The ripple-reduction loop samples the first-stage output once per frame (25 kHz)
 
 ![intermodulation](doc/intermod.png)
 
-Figures that miss, parts that are not built yet (the datasheet) and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
+Figures that miss and the reason for each are listed in [signoff/pending](signoff/pending), which `make check` prints.
 
 ## Commands
 
