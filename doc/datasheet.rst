@@ -186,12 +186,10 @@ periodic noise analysis.
 
 .. include:: characteristics.rst
 
-The open-loop testbench closes its loop at DC through 1 MOhm and 1 F. With
-the amplifier's gain that loop crosses unity near 0.03 Hz, so the figure at
-0.01 Hz (137 dB at every corner, with the phase near +90 degrees) is set by
-the testbench rather than by the amplifier. Above 0.1 Hz the curve is the
-amplifier's own. It reads 134 to 135 dB at 0.1 Hz and still rises by 20 dB a
-decade toward DC, so the DC gain is above 134 dB.
+The open-loop testbench closes its loop at DC through 1 MOhm and 1 F, which
+reaches the inverting input below about 0.1 Hz. Gain and phase are therefore
+taken against the difference at the input pins, so the curve is the
+amplifier's own down to 0.01 Hz, where the DC gain is read.
 
 The drawn blocks have their own configurations, simulated from the extracted
 netlists in the same run.
