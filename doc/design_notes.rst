@@ -768,3 +768,13 @@ of one side alone read -27 nS, because the mismatch of the common-mode loop
 of nodes a then dominates, so the step is now applied symmetrically about
 vcm. A first run left the sequencer's co-simulation unloaded, which is now
 an error of the bench.
+
+Feedforward fault lost with the redrawn schematic
+-------------------------------------------------
+
+After the leaf schematics were redrawn, the planted feedforward fault no
+longer applied to weyra_gmff (its two hunks failed), and the faults check of
+``.ci/run`` at 9bf140e failed. The patch now swaps the places of the f_p and
+f_n pins in the new drawing. Applied to a copy, it gives a phase margin of
+28.0 degrees at tt against 55 (``signoff sim signoff/weyra.toml openloop
+--corner tt --samples 0``).
