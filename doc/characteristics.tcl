@@ -15,7 +15,7 @@ namespace eval characteristics {
             largest largest {min 40} core}
         {"Input noise density at 50 kHz" "estimate from .noise, choppers held, worse state"
             noise noise {max 50} core}
-        {"Open-loop gain at 0.01 Hz" "choppers held, set by the testbench (see below)"
+        {"Open-loop gain at 0.01 Hz" "choppers held, against the difference at the pins"
             dc_gain dc_gain {min 100} core}
         {"Unity-gain frequency" "10 pF load, choppers held"
             ugf ugf {min 300} core}

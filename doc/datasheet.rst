@@ -170,7 +170,7 @@ first chopper pulses are whole. The output settles within 1 mV in 200 to
 Electrical characteristics
 --------------------------
 
-The figures below come from the sign-off run of ``.ci/run`` at 4999d3a, on
+The figures below come from the sign-off run of ``.ci/run`` at 4eac40d, on
 the extracted core (weyra_gm1 and weyra_rrn extracted, the other cells
 schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
@@ -219,7 +219,7 @@ Figures not met
 These items stand in signoff/pending, with the runs and attempts behind them
 in doc/design_notes.rst.
 
-* In the sign-off run at 4999d3a, ripple rejection is 40 dB or more on 12 of
+* In the sign-off run at 4eac40d, ripple rejection is 40 dB or more on 12 of
   the 18 samples. The six samples that miss have little loop-off ripple (49
   to 113 uVpp), and the worst is ff_hot sample 3 with 29.4 dB. The sample
   with the largest loop-off ripple meets 40 dB at every corner (47.4, 47.0
@@ -239,10 +239,12 @@ in doc/design_notes.rst.
 * The extraction of weyra_rrn puts about 210 fF to ground on each chopped
   side plus 19 fF between the sides, against a budget of 0.21 pF in all for
   the capacitance that CHOUT swaps (C_ch). It limits the chopped gain above.
-* The real-number model's rejection is not yet compared with the transistors,
-  because the model testbench that takes its parameters from the block
-  testbenches at each corner is not built. The row is printed as not
-  measured.
+* The real-number model is meant to give the transistors' rejection within
+  3 dB on the same sample. In the sign-off run at 4eac40d the error is 5.74
+  and 5.25 dB at tt, 0.19 and 7.59 dB at ss_cold and 13.36 and 6.09 dB at
+  ff_hot (samples 1 and 2). The loop-off ripple agrees within 1.1 dB, but the
+  model gives about half the ripple with reduction on, because the fast
+  transients at the integrate gap are not in it yet.
 
 Typical curves
 --------------
@@ -276,7 +278,7 @@ next plot shows.
 .. image:: ripple.png
 
 Ripple rejection of every mismatch sample against its ripple with rr_en low,
-from the sign-off run of ``.ci/run`` at 4999d3a (extracted core). The circled
+from the sign-off run of ``.ci/run`` at 4eac40d (extracted core). The circled
 sample at each corner has the largest loop-off ripple. The dotted line is the
 rejection that a fixed floor of 1 uVpp would give.
 

@@ -195,8 +195,12 @@ schematic at the typical corner unless the row says otherwise.
        extracted core KLU and trtol 7 bring a run to 247 to 254 CPU seconds
        at every corner (``signoff sim signoff/weyra.toml closed --corner
        CORNER --samples 0``, rusage in the deck). Inside ``.ci/run`` at
-       9b9725e on 8 cores the decks took 269 to 375 s, and the whole run 23.2
-       minutes. Open, listed.
+       9b9725e on 8 cores, beside the crossings runs, the decks took 269 to
+       375 s, and the whole run 23.2 minutes. In ``.ci/run`` at 4eac40d,
+       alone on the machine, every closed run took 249 to 268 s (the model
+       bench's closed runs 253 to 265 s), and the whole run 23.0 minutes
+       with the model bench. Closed, with the budget met only while CI has
+       the machine to itself.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the
