@@ -12,35 +12,7 @@ place p2 -100 $vss 0 1
 wire -100 $vdd 13100 $vdd vdd
 wire -100 $vss 13100 $vss vss
 
-# phase latch
-set x [nor 100 M1 M2 M3 M4 chop2 qb qa q -mirror 1 -pin p8]
-text "phase latch, set by chop1" [+ $x 110] -490
-set x [nor 600 M5 M6 M7 M8 chop1 q qc qb -pin p7]
-text "reset by chop2" [+ $x 110] -490
-set x [nor 1100 M9 M10 M11 M12 qb pb_d pa1 pa]
-text break-before-make [+ $x 110] -490
-nor 1600 M13 M14 M15 M16 q pa_d pb1 pb
-
-# switch drives
-foreach {x pmos nmos a out} {
-    2200 M17 M18 pa pa_n
-    2420 M19 M20 pa_n pa_d
-    2700 M21 M22 pb pb_n
-    2920 M23 M24 pb_n pb_d
-} {
-    inverter $x $pmos $nmos $a $out
-}
-text drives 2260 -600
-label 2160 -100 pa
-wire 2220 -150 2380 -150 pa_n
-label 2300 -150 pa_n
-wire 2440 -200 2520 -200 pa_d
-label 2520 -200 pa_d 1
-label 2660 -100 pb
-wire 2720 -150 2880 -150 pb_n
-label 2800 -150 pb_n
-wire 2940 -200 3020 -200 pb_d
-label 3020 -200 pb_d 1
+chopper_driver
 
 # integrate and shuffle timing
 inverter 3300 M29 M30 integrate int_n
