@@ -62,6 +62,22 @@ proc rejection::samples {path values row corner unit} {
     return $samples
 }
 
+# the sample with the largest loop-off ripple, its ripple and its rejection. samples
+# that tie on the largest ripple give the lower rejection.
+proc rejection::largest {ripples rejections} {
+    set chosen ""
+    foreach sample [lsort -integer [dict keys $ripples]] {
+        set off [dict get $ripples $sample]
+        set db [dict get $rejections $sample]
+        if {$chosen eq "" || $off > $largest || ($off == $largest && $db < $worst)} {
+            set chosen $sample
+            set largest $off
+            set worst $db
+        }
+    }
+    return [list $chosen $largest $worst]
+}
+
 proc rejection::judge {arguments} {
     set options [measure::options $arguments {
         values    {file {}}
@@ -95,17 +111,7 @@ proc rejection::judge {arguments} {
             }
         }
 
-        # samples that tie on the largest ripple give the lower rejection
-        set chosen ""
-        foreach sample [lsort -integer [dict keys $ripples]] {
-            set off [dict get $ripples $sample]
-            set db [dict get $rejections $sample]
-            if {$chosen eq "" || $off > $largest || ($off == $largest && $db < $worst)} {
-                set chosen $sample
-                set largest $off
-                set worst $db
-            }
-        }
+        lassign [rejection::largest $ripples $rejections] chosen largest worst
         measure::figure ${corner}_sample $chosen
         measure::figure ${corner}_ripple_off_uvpp $largest
         measure::figure ${corner}_rejection_db $worst

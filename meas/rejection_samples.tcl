@@ -30,16 +30,7 @@ proc rejection::table {arguments} {
             }
         }
 
-        set chosen ""
-        foreach sample $numbers {
-            set off [dict get $found ripple_off $sample]
-            set db [dict get $found rejection $sample]
-            if {$chosen eq "" || $off > $largest || ($off == $largest && $db < $worst)} {
-                set chosen $sample
-                set largest $off
-                set worst $db
-            }
-        }
+        set chosen [lindex [rejection::largest [dict get $found ripple_off] [dict get $found rejection]] 0]
 
         set lines [list "# $corner: sample ripple_off_uvpp ripple_uvpp rejection_db largest"]
         foreach sample $numbers {
