@@ -229,6 +229,46 @@ test synchronous-1 {frame average removes a tone of whole cycles} -body {
     list [llength $average] [format %.6f [measure::peak_to_peak $average]]
 } -result {400 0.500000}
 
+# a 30 ns triangle of height 1 in every frame of a record whose points lie every 100 ns
+# and at the corners of the triangle, as a simulator sets them. the frame average must
+# keep its height within 2 % wherever the triangle sits in the frame, across a frame
+# boundary too, and wherever the window starts.
+proc glitch_record {at frames} {
+    set frame 40e-6
+    set width 30e-9
+    set times {}
+    for {set k 0} {$k <= $frames * 400} {incr k} {
+        lappend times [expr {$k * 100e-9}]
+    }
+    for {set k 0} {$k < $frames} {incr k} {
+        foreach edge {0.0 0.5 1.0} {
+            lappend times [expr {$k * $frame + $at + $edge * $width}]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set values {}
+    foreach t $times {
+        set into [expr {fmod($t - $at + 2 * $frame, $frame)}]
+        set height [expr {$into < $width ? 1.0 - abs($into - 0.5 * $width) / (0.5 * $width) : 0.0}]
+        lappend values [expr {0.5 + max(0.0, $height)}]
+    }
+    return [list $times $values]
+}
+
+test synchronous-4 {a glitch narrower than 100 ns keeps its height at any phase} -body {
+    set misses {}
+    foreach at {0.37e-6 12.3456e-6 20.0504e-6 39.9871e-6} {
+        lassign [glitch_record $at 11] t v
+        foreach from {0.0 13.7e-9 17.04321e-6} {
+            set height [measure::peak_to_peak [measure::synchronous $t $v $from 400e-6 40e-6]]
+            if {abs($height - 1.0) > 0.02} {
+                lappend misses [format "%g at %g from %g" $height $at $from]
+            }
+        }
+    }
+    set misses
+} -result {}
+
 test synchronous-2 {window not a whole number of frames} -body {
     measure::synchronous {0.0 1.0} {0.0 0.0} 0.0 0.5 0.3
 } -returnCodes error -match glob -result {window / frame is *, not a whole number}
