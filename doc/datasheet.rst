@@ -98,7 +98,7 @@ Pins
      - 1 uA, sunk from a PMOS diode
    * - clk
      - input
-     - 1.6 MHz master clock
+     - 1.6 MHz master clock, 50 % duty cycle
    * - rst_n
      - input
      - reset, active low, released after the supply is up
@@ -138,9 +138,13 @@ frame.
      - during reset and two frames after
      - clamps n1 to vcm and the gm_c gates to vsh
 
-In the integrate gap, h 0 and h 2 restore the bottom plates of Cs and set the
-common mode of the floating network (n1, both plates of Cs and the gm_c
-gates), and h 1 is the shuffle. Charge that gm1 delivers while Cs is away is
+In the integrate gap, h 0 joins the top plate of each Cs to the bottom plate
+of the other, h 1 is the shuffle, and h 2 restores the bottom plates to vcm;
+h 0 and h 2 together set the common mode of the floating network (n1, both
+plates of Cs and the gm_c gates). h 0 and h 2 are high halves of clk and h 1
+a low half, so the gap follows the clock's duty cycle. The figures of this
+datasheet hold for a 50 % duty cycle; with the clock high for 40 % of its
+period, ripple rejection fails at ss, 85 C and 1.62 V. Charge that gm1 delivers while Cs is away is
 held on nodes a and passed on when Cs returns.
 
 .. list-table::
@@ -172,7 +176,8 @@ Electrical characteristics
 
 The figures below come from the sign-off run of ``.ci/run`` at 4eac40d, on
 the extracted core (weyra_gm1 and weyra_rrn extracted, the other cells
-schematic). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors
+schematic). The clock is 1.6 MHz with a 50 % duty
+cycle. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
 Rows with mismatch use six fixed-seed samples at each corner. Min and max are
 taken over every corner and sample, and typ is the tt figure, or the mean of

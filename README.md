@@ -79,7 +79,7 @@ make datasheet  # the datasheet's curves, schematic pictures and characteristics
 | inp, inn | input | non-inverting and inverting inputs, common mode 0 to 0.2 V |
 | out | output | drives 10 pF and the feedback network |
 | ibias | input | 1 uA sunk by the bench from a PMOS diode |
-| clk | input | 1.6 MHz master clock |
+| clk | input | 1.6 MHz master clock, 50 % duty cycle |
 | rst_n | input | active-low reset, released after the supply is up |
 | rr_en | input | ripple reduction enable, static |
 
