@@ -120,17 +120,18 @@ measure::main {
         set largest [expr {max($largest, $distance)}]
     }
 
-    # ripple
-    set ripple_on [measure::synchronous $time $column(vout) $on $window $frame]
-    set ripple_off [measure::synchronous $time $column(vout) $off $window $frame]
-    set ripple [expr {1e6 * [measure::peak_to_peak $ripple_on] / $gain}]
-    set ripple_off [expr {1e6 * [measure::peak_to_peak $ripple_off] / $gain}]
-    if {$ripple <= 0} {
-        error "ripple with reduction on is zero, rejection is undefined"
+    # ripple. a peak to peak within the rounding of the average (a part in 1e12 of the
+    # output) counts as none.
+    foreach name {on off} start [list $on $off] {
+        set average [measure::synchronous $time $column(vout) $start $window $frame]
+        set size [measure::peak_to_peak $average]
+        set level [tcl::mathfunc::max {*}[lmap value $average {expr {abs($value)}}]]
+        if {$size <= 1e-12 * $level} {
+            error "ripple with reduction $name is zero, rejection is undefined"
+        }
+        set ripple_$name [expr {1e6 * $size / $gain}]
     }
-    if {$ripple_off <= 0} {
-        error "ripple with reduction off is zero, rejection is undefined"
-    }
+    set ripple $ripple_on
 
     # gain at the tone
     set amplitude [measure::fourier $time $column(vout) $on $end $tone]

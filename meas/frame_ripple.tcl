@@ -1,33 +1,60 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # the output averaged over the frames of each window, input-referred, with its mean
-# removed and rotated so that the table starts at a frame start. the off-window has no
-# integrate gap, so its rotation comes from the frame starts of the on-window, which
-# the sequencer keeps counting while rr_en is low.
-proc frame_table {time vout integrate options} {
+# removed and rotated so that it starts at a frame start, as phase value pairs. the
+# off-window has no integrate gap, so its rotation comes from the frame starts of the
+# on-window, which the sequencer keeps counting while rr_en is low.
+proc frame_columns {time vout integrate options} {
     dict with options {}
     set slack [expr {1e-3 * $frame}]
     set starts [measure::frame_starts $time $integrate $gap $frame \
         [expr {$on - $slack}] [expr {$on + $window + $slack}] "the on-window"]
     set first [lindex $starts 0]
-    set step [expr {double($frame) / $points}]
 
     set columns {}
     foreach start [list $on $off] {
-        set average [measure::synchronous $time $vout $start $window $frame $points]
-        set mean [expr {[tcl::mathop::+ {*}$average] / $points}]
-        set input [lmap value $average {expr {1e6 * ($value - $mean) / $gain}}]
-        set phase [expr {$first - $start}]
-        set phase [expr {$phase - $frame * floor($phase / $frame)}]
-        set shift [expr {int(round($phase / $step)) % $points}]
-        lappend columns [concat [lrange $input $shift end] [lrange $input 0 [expr {$shift - 1}]]]
+        set pairs [measure::frame_average $time $vout $start $window $frame]
+        set shift [expr {$first - $start}]
+        set shift [expr {$shift - $frame * floor($shift / $frame)}]
+        set phases [lmap {phase value} $pairs {set phase}]
+        set values [lmap {phase value} $pairs {set value}]
+        set at_shift [measure::interpolate $phases $values $shift]
+        set later {}
+        set earlier {}
+        foreach phase $phases value $values {
+            if {$phase > $shift} {
+                lappend later [expr {$phase - $shift}] $value
+            } elseif {$phase < $shift} {
+                lappend earlier [expr {$phase - $shift + $frame}] $value
+            }
+        }
+        set rotated [concat [list 0.0 $at_shift] $later $earlier [list $frame $at_shift]]
+        set phases [lmap {phase value} $rotated {set phase}]
+        set values [lmap {phase value} $rotated {set value}]
+        set mean [measure::mean $phases $values 0.0 $frame]
+        lappend columns [lmap {phase value} $rotated {
+            list $phase [expr {1e6 * ($value - $mean) / $gain}]
+        }]
     }
+    return $columns
+}
 
+# rows of time in us and both columns, at the phases of either; a column steps at a
+# phase written twice, and the row there takes the value after the step.
+proc frame_rows {columns} {
+    set phases {}
+    foreach column $columns {
+        lappend phases {*}[lmap pair $column {lindex $pair 0}]
+    }
+    set lists {}
+    foreach column $columns {
+        lappend lists [lmap pair $column {lindex $pair 0}] [lmap pair $column {lindex $pair 1}]
+    }
+    lassign $lists on_x on_y off_x off_y
     set rows {}
-    lassign $columns on_uv off_uv
-    for {set k 0} {$k <= $points} {incr k} {
-        set index [expr {$k % $points}]
-        lappend rows [list [expr {1e6 * $k * $step}] [lindex $on_uv $index] [lindex $off_uv $index]]
+    foreach phase [lsort -real -unique $phases] {
+        lappend rows [list [expr {1e6 * $phase}] [measure::interpolate $on_x $on_y $phase] \
+            [measure::interpolate $off_x $off_y $phase]]
     }
     return $rows
 }
@@ -42,7 +69,6 @@ measure::main {
         frame  {positive 40e-6}
         gap    {positive 937.5e-9}
         gain   {positive 100}
-        points {count 400}
     }]
 
     set data [measure::read [measure::locate_file [dict get $options data]]]
@@ -51,16 +77,16 @@ measure::main {
     set integrate [measure::column $data integrate]
     measure::whole [expr {double([dict get $options window]) / [dict get $options frame]}] \
         "window / frame"
-    set rows [frame_table $time $vout $integrate $options]
+    set columns [frame_columns $time $vout $integrate $options]
 
     set channel [open [dict get $options table] w]
     puts $channel "# time_us on_uv off_uv"
-    foreach row $rows {
+    foreach row [frame_rows $columns] {
         puts $channel [join [lmap value $row {format %.6g $value}] " "]
     }
     close $channel
 
-    foreach column {1 2} name {ripple_uvpp ripple_off_uvpp} {
-        measure::figure $name [measure::peak_to_peak [lmap row $rows {lindex $row $column}]]
+    foreach column $columns name {ripple_uvpp ripple_off_uvpp} {
+        measure::figure $name [measure::peak_to_peak [lmap pair $column {lindex $pair 1}]]
     }
 }

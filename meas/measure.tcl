@@ -319,16 +319,73 @@ proc measure::whole {value what} {
 }
 
 # synchronous frame average
-proc measure::synchronous {x y from length frame {points 400}} {
+# each frame is linear between the simulator's points, so the mean of the frames is
+# linear between the union of those points, taken as phases within the frame. the mean
+# is swept through that union: at a point of one frame the slope of that frame changes,
+# and at a time written twice its value steps. so the average holds every glitch that
+# the points hold, wherever it lies against the frame. returns phase value pairs, from
+# phase 0 to the frame; a step gives two pairs at one phase.
+proc measure::frame_average {x y from length frame} {
     set count [measure::whole [expr {double($length) / $frame}] "window / frame"]
     measure::inside $x $from [expr {$from + $length}] "window"
-    set sum [lrepeat $points 0.0]
+    set events {}
+    set total 0.0
     for {set k 0} {$k < $count} {incr k} {
         set start [expr {$from + $k * double($frame)}]
-        set values [measure::resample $x $y $start [expr {$start + $frame}] $points]
-        set sum [lmap s $sum v $values {expr {$s + $v}}]
+        lassign [measure::span $x $y $start [expr {$start + $frame}]] xs ys
+        set x0 [lindex $xs 0]
+        set y0 [lindex $ys 0]
+        set total [expr {$total + $y0}]
+        set slope 0.0
+        foreach x1 [lrange $xs 1 end] y1 [lrange $ys 1 end] {
+            if {$x1 == $x0} {
+                lappend events [list [expr {$x0 - $start}] 0.0 [expr {$y1 - $y0}]]
+            } else {
+                set next [expr {($y1 - $y0) / ($x1 - $x0)}]
+                lappend events [list [expr {$x0 - $start}] [expr {$next - $slope}] 0.0]
+                set slope $next
+            }
+            set x0 $x1
+            set y0 $y1
+        }
+        lappend events [list [expr {$x0 - $start}] [expr {-$slope}] 0.0]
     }
-    return [lmap s $sum {expr {$s / $count}}]
+
+    # sums over the frames: total is the value, slope its slope; turn and step collect
+    # the changes at the phase reached, which take effect once it is left.
+    set pairs {}
+    set at 0.0
+    set slope 0.0
+    set turn 0.0
+    set step 0.0
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event phase change jump
+        if {$phase > $at} {
+            if {$step != 0.0} {
+                lappend pairs $at [expr {$total / $count}]
+                set total [expr {$total + $step}]
+            }
+            lappend pairs $at [expr {$total / $count}]
+            set slope [expr {$slope + $turn}]
+            set total [expr {$total + $slope * ($phase - $at)}]
+            set at $phase
+            set turn 0.0
+            set step 0.0
+        }
+        set turn [expr {$turn + $change}]
+        set step [expr {$step + $jump}]
+    }
+    if {$step != 0.0} {
+        lappend pairs $at [expr {$total / $count}]
+        set total [expr {$total + $step}]
+    }
+    lappend pairs $at [expr {$total / $count}]
+    return $pairs
+}
+
+# the values of the frame average
+proc measure::synchronous {x y from length frame} {
+    return [lmap {phase value} [measure::frame_average $x $y $from $length $frame] {set value}]
 }
 
 proc measure::peak_to_peak {values} {

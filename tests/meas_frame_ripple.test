@@ -56,7 +56,7 @@ proc run_frames {data args} {
     set table [support::path frames.table]
     file delete $table
     set result [support::run frame_ripple.tcl --data $data --table $table --on 10e-6 \
-        --off 270e-6 --window 160e-6 --gap 1.2e-6 --points 400 {*}$args]
+        --off 270e-6 --window 160e-6 --gap 1.2e-6 {*}$args]
     return [list $result $table]
 }
 
@@ -91,18 +91,25 @@ test frame-ripple-1 {both windows, peak to peak of each} -body {
 test frame-ripple-2 {the table starts at a frame start, so both peaks lie at 12 us} -body {
     lassign [run_frames [frame_data plain.dat]] result table
     set rows [read_table $table]
-    list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0] \
+    list [lindex $rows 0 0] [lindex $rows end 0] \
         [support::near [peak_time $rows 1] 12.0 0.2] [support::near [peak_time $rows 2] 12.0 0.2]
-} -result {401 0 40 1 1}
+} -result {0 40 1 1}
 
 test frame-ripple-3 {mean removed, sign kept} -body {
     lassign [run_frames [frame_data plain.dat]] result table
     set rows [read_table $table]
     set sum 0.0
-    foreach row [lrange $rows 0 end-1] {
-        set sum [expr {$sum + [lindex $row 1]}]
+    foreach previous [lrange $rows 0 end-1] row [lrange $rows 1 end] {
+        set sum [expr {$sum + 0.5 * ([lindex $row 0] - [lindex $previous 0]) \
+            * ([lindex $row 1] + [lindex $previous 1])}]
     }
-    list [support::near [expr {$sum / 400}] 0.0 1e-3] [expr {[lindex $rows 120 1] > 0}]
+    set nearest [lindex $rows 0]
+    foreach row $rows {
+        if {abs([lindex $row 0] - 12.0) < abs([lindex $nearest 0] - 12.0)} {
+            set nearest $row
+        }
+    }
+    list [support::near [expr {$sum / 40.0}] 0.0 1e-3] [expr {[lindex $nearest 1] > 0}]
 } -result {1 1}
 
 test frame-ripple-4 {the gain divides} -body {

@@ -225,9 +225,17 @@ test synchronous-1 {frame average removes a tone of whole cycles} -body {
     set frame 40e-6
     set t [support::grid 2e-3 $frame]
     set v [lmap now $t {expr {0.5 * [support::ripple [expr {$now / $frame}]] + 0.1 * sin(2 * acos(-1) * 1e3 * $now)}}]
+    set pairs [measure::frame_average $t $v 0.0 2e-3 $frame]
     set average [measure::synchronous $t $v 0.0 2e-3 $frame]
-    list [llength $average] [format %.6f [measure::peak_to_peak $average]]
-} -result {400 0.500000}
+    list [lindex $pairs 0] [format %.9g [lindex $pairs end-1]] [llength $average] \
+        [format %.6f [measure::peak_to_peak $average]]
+} -result {0.0 4e-05 132 0.500000}
+
+test frame_average-1 {a step written as two points at one time is kept on both sides} -body {
+    set t {0.0 0.25 0.5 0.5 1.0 1.25 1.5 1.5 2.0}
+    set v {0.0 0.0 0.0 1.0 1.0 1.0 1.0 3.0 3.0}
+    measure::frame_average $t $v 0.0 2.0 1.0
+} -result {0.0 0.5 0.25 0.5 0.5 0.5 0.5 2.0 1.0 2.0}
 
 # a 30 ns triangle of height 1 in every frame of a record whose points lie every 100 ns
 # and at the corners of the triangle, as a simulator sets them. the frame average must
@@ -240,9 +248,13 @@ proc glitch_record {at frames} {
     for {set k 0} {$k <= $frames * 400} {incr k} {
         lappend times [expr {$k * 100e-9}]
     }
-    for {set k 0} {$k < $frames} {incr k} {
+    set end [lindex $times end]
+    for {set k -1} {$k < $frames} {incr k} {
         foreach edge {0.0 0.5 1.0} {
-            lappend times [expr {$k * $frame + $at + $edge * $width}]
+            set t [expr {$k * $frame + $at + $edge * $width}]
+            if {$t >= 0.0 && $t <= $end} {
+                lappend times $t
+            }
         }
     }
     set times [lsort -real -unique $times]
