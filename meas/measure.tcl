@@ -283,33 +283,6 @@ proc measure::fourier {x y from to frequency} {
     return [expr {2.0 / $length * hypot($cosine, $sine)}]
 }
 
-# even grid, end excluded
-proc measure::resample {x y from to count} {
-    measure::inside $x $from $to
-    set step [expr {double($to - $from) / $count}]
-    set first [lindex $x 0]
-    set last [lindex $x end]
-    set i [measure::locate $x [expr {max($from, $first)}]]
-    set end [expr {[llength $x] - 2}]
-    set values {}
-    for {set k 0} {$k < $count} {incr k} {
-        set at [expr {min(max($from + $k * $step, $first), $last)}]
-        while {$i < $end && [lindex $x $i+1] <= $at} {
-            incr i
-        }
-        set x0 [lindex $x $i]
-        set x1 [lindex $x $i+1]
-        if {$x1 == $x0} {
-            lappend values [expr {double([lindex $y $i+1])}]
-        } else {
-            set y0 [lindex $y $i]
-            set fraction [expr {min(1.0, max(0.0, ($at - $x0) / double($x1 - $x0)))}]
-            lappend values [expr {$y0 + $fraction * ([lindex $y $i+1] - $y0)}]
-        }
-    }
-    return $values
-}
-
 proc measure::whole {value what} {
     set rounded [expr {round($value)}]
     if {$rounded < 1 || abs($value - $rounded) > 1e-6 * max(1.0, abs($value))} {

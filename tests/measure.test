@@ -201,14 +201,6 @@ test fourier-3 {zero frequency} -body {
     measure::fourier $x $y 0.0 1.0 0.0
 } -returnCodes error -match glob -result {*not positive}
 
-test resample-1 {points on a common grid} -body {
-    measure::resample $x $y 0.0 4.0 4
-} -result {0.0 2.0 4.0 6.0}
-
-test resample-2 {grid past the data} -body {
-    measure::resample $x $y 2.0 8.0 4
-} -returnCodes error -match glob -result {*outside the data*}
-
 test whole-1 {whole number} -body {
     measure::whole [expr {2e-3 / 40e-6}] frames
 } -result 50
