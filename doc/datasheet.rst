@@ -144,8 +144,8 @@ h 0 and h 2 together set the common mode of the floating network (n1, both
 plates of Cs and the gm_c gates). h 0 and h 2 are high halves of clk and h 1
 a low half, so the gap follows the clock's duty cycle. The figures of this
 datasheet hold for a 50 % duty cycle; with the clock high for 40 % of its
-period, ripple rejection fails at ss, 85 C and 1.62 V. Charge that gm1 delivers while Cs is away is
-held on nodes a and passed on when Cs returns.
+period, ripple rejection fails at ss, 85 C and 1.62 V. Charge that gm1
+delivers while Cs is away is held on nodes a and passed on when Cs returns.
 
 .. list-table::
    :header-rows: 1
@@ -174,20 +174,20 @@ first chopper pulses are whole. The output settles within 1 mV in 200 to
 Electrical characteristics
 --------------------------
 
-The figures below come from the sign-off run of ``.ci/run`` at 4eac40d, on
+The figures below come from the sign-off run of ``.ci/run`` at d03cbcc, on
 the extracted core (weyra_gm1 and weyra_rrn extracted, the other cells
-schematic). The clock is 1.6 MHz with a 50 % duty
-cycle. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors
-and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
-Rows with mismatch use six fixed-seed samples at each corner. Min and max are
-taken over every corner and sample, and typ is the tt figure, or the mean of
-the six tt samples for rows with mismatch. The closed-loop testbench feeds
-1 mV at 1 kHz plus 5 mV DC through 1 kOhm into the gain-of-100 loop in
-res_high_po with 10 pF, and reads offset and ripple over 100 chopping
-periods (2 ms) after settling. Ripple is the output averaged over the 50
-frames of that window, peak to peak, divided by 100. Noise is an estimate
-from .noise with the choppers held in each state, because ngspice has no
-periodic noise analysis.
+schematic). The clock is 1.6 MHz with a 50 % duty cycle. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (1.98 V, 85 C, resistors and capacitors low). Rows with mismatch use
+six fixed-seed samples at each corner. Min and max are taken over every corner
+and sample, and typ is the tt figure, or the mean of the six tt samples for
+rows with mismatch. The closed-loop testbench feeds 1 mV at 1 kHz plus 5 mV
+DC through 1 kOhm into the gain-of-100 loop in res_high_po with 10 pF, and
+reads offset and ripple over 100 chopping periods (2 ms) after settling.
+Ripple is the output averaged over the 50 frames of that window at the
+simulator's own time points, peak to peak, divided by 100, so it holds
+glitches of a few nanoseconds. Noise is an estimate from .noise with the
+choppers held in each state, because ngspice has no periodic noise analysis.
 
 .. include:: characteristics.rst
 
@@ -224,17 +224,18 @@ Figures not met
 These items stand in signoff/pending, with the runs and attempts behind them
 in doc/design_notes.rst.
 
-* In the sign-off run at 4eac40d, ripple rejection is 40 dB or more on 12 of
-  the 18 samples. The six samples that miss have little loop-off ripple (49
-  to 113 uVpp), and the worst is ff_hot sample 3 with 29.4 dB. The sample
-  with the largest loop-off ripple meets 40 dB at every corner (47.4, 47.0
-  and 45.7 dB, from ``make rejection``).
+* In the sign-off run at d03cbcc, ripple rejection is 40 dB or more on 6 of
+  the 18 samples (25.3 to 43.3 dB), and the sample with the largest
+  loop-off ripple misses 40 dB at tt and ff_hot (38.0, 40.7 and 38.5 dB at
+  tt, ss_cold and ff_hot, from ``make rejection``). Its ripple with
+  reduction on, 6.9 to 9.0 uVpp, is mostly a spike of a few nanoseconds
+  where Cs returns after the integrate gap.
 * The ripple floor with reduction on and no mismatch is budgeted at 1.0
-  uVpp. The sign-off run of ``.ci/run`` at 9b9725e gave 0.87 uVpp at tt,
-  0.89 to 0.92 uVpp at ss_cold and 1.36 to 1.37 uVpp at ff_hot, set by
-  glitches where Cs returns to the path.
+  uVpp. The sign-off run at d03cbcc gave 2.00 to 2.05 uVpp at tt, 1.85 to
+  2.02 uVpp at ss_cold and 2.42 to 2.43 uVpp at ff_hot, set by glitches at
+  the chopper edges and where Cs returns to the path.
 * The common mode of n1 at the frame starts is meant to stay within 10 mV of
-  vcm. In the sign-off run of ``.ci/run`` at 9b9725e it lay 11.2 to 15.2 mV
+  vcm. In the sign-off run of ``.ci/run`` at d03cbcc it lay 11.2 to 15.2 mV
   away without mismatch and up to 60.3 mV away with it, because each frame
   clears only about 45% of the error that the output swing couples in
   through Cm1.
@@ -245,11 +246,11 @@ in doc/design_notes.rst.
   side plus 19 fF between the sides, against a budget of 0.21 pF in all for
   the capacitance that CHOUT swaps (C_ch). It limits the chopped gain above.
 * The real-number model is meant to give the transistors' rejection within
-  3 dB on the same sample. In the sign-off run at 4eac40d the error is 5.74
-  and 5.25 dB at tt, 0.19 and 7.59 dB at ss_cold and 13.36 and 6.09 dB at
-  ff_hot (samples 1 and 2). The loop-off ripple agrees within 1.1 dB, but the
-  model gives about half the ripple with reduction on, because the fast
-  transients at the integrate gap are not in it yet.
+  3 dB on the same sample. In the sign-off run at d03cbcc the error is
+  10.39 and 12.75 dB at tt, 4.35 and 12.78 dB at ss_cold and 15.87 and
+  9.79 dB at ff_hot (samples 1 and 2). The loop-off ripple agrees within
+  1.2 dB, but the model gives 0.15 to 0.69 times the ripple with reduction
+  on, because the fast transients at the integrate gap are not in it yet.
 
 Typical curves
 --------------
@@ -275,15 +276,15 @@ the same run (``signoff sim signoff/weyra.toml closed --corner tt --samples
 the integrate gap. Without mismatch there is almost no offset for the
 choppers to modulate, so both traces show the floor, which is made of narrow
 glitches at the chopper edges and where Cs returns after the gap. This run
-gives 0.87 uVpp with rr_en high and 0.38 uVpp with rr_en low. With mismatch
-the loop-off ripple follows the offset of gm1 (49 to 744 uVpp over the
-samples), while the ripple with rr_en high stays at 0.9 to 3.9 uVpp, as the
-next plot shows.
+gives 2.03 uVpp with rr_en high and 1.54 uVpp with rr_en low. With mismatch
+the loop-off ripple follows the offset of gm1 (49 to 745 uVpp over the
+samples of the sign-off run at d03cbcc), while the ripple with rr_en high
+stays at 1.4 to 9.0 uVpp, as the next plot shows.
 
 .. image:: ripple.png
 
 Ripple rejection of every mismatch sample against its ripple with rr_en low,
-from the sign-off run of ``.ci/run`` at 4eac40d (extracted core). The circled
+from the sign-off run of ``.ci/run`` at d03cbcc (extracted core). The circled
 sample at each corner has the largest loop-off ripple. The dotted line is the
 rejection that a fixed floor of 1 uVpp would give.
 

@@ -403,7 +403,8 @@ the width changed in the extracted netlist.
 
 The differential part of the glitch was traced with four more copies of the
 ff_hot deck (no mismatch, 2.55 ms, synchronous average on a grid of 20
-points per h, which reads higher than the measure's 400 points a frame).
+points per h, which read higher than the 400 points a frame that the
+measure then used).
 With the extracted weyra_gm1, nodes a take a differential step of 22 mV when
 integrate opens, which the schematic of weyra_gm1 does not show. The cause
 is 0.76 fF between the int_on line of the hold switch and the s_n bus of the
@@ -744,12 +745,12 @@ Model against the transistors on rejection
 The model bench (model/bench.tcl) measures the model's parameters on each
 sample with three short block decks, runs the model, and runs the closed
 deck of the transistors on the same sample. The loop-off ripple agrees
-within 1.1 dB at every corner, so the block decks draw the same mismatch as
+within 1.2 dB at every corner, so the block decks draw the same mismatch as
 the closed deck (they place the gain network and the six blocks in the same
-order). The ripple with reduction on does not: 0.43 to 0.98 uVpp on the
-model against 0.88 to 2.20 uVpp on the transistors, which gives a
-rejection_error_db of 0.19 to 13.4 dB against 3 dB (``signoff sim
-signoff/weyra.toml model --corner tt,ss_cold,ff_hot --samples 2``).
+order). The ripple with reduction on does not: in the sign-off run of
+``.ci/run`` at d03cbcc it is 0.45 to 1.33 uVpp on the model against 1.92 to
+3.68 uVpp on the transistors, which gives a rejection_error_db of 4.35 to
+15.87 dB against 3 dB.
 
 The synchronous averages of tt sample 2 show the cause. When integrate
 falls together with chop2, n1 jumps by about 90 uV within 1 ns and

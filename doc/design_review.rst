@@ -22,12 +22,12 @@ schematic at the typical corner unless the row says otherwise.
      - breaks rejection
      - Floor budget of 1.5 uV, itemised. The closed bench prints
        ripple_off_uvpp beside rejection_db.
-     - closed in the sign-off run of ``.ci/run`` at 9b9725e (extracted
+     - closed in the sign-off run of ``.ci/run`` at d03cbcc (extracted
        weyra_gm1 and weyra_rrn, six samples): the sample with the largest
-       loop-off ripple gives 47.4 dB at tt (715 uVpp off, 3.06 on), 47.0 dB
-       at ss_cold and 45.7 dB at ff_hot. 12 of 18 samples meet 40 dB. The
-       floor with no mismatch is 0.87, 0.89 to 0.92 and 1.36 to 1.37 uVpp
-       (R9). Open, in signoff/pending.
+       loop-off ripple gives 38.0 dB at tt (716 uVpp off, 9.02 on), 40.7 dB
+       at ss_cold and 38.5 dB at ff_hot. 6 of 18 samples meet 40 dB. The
+       floor with no mismatch is 2.00 to 2.05, 1.85 to 2.02 and 2.42 to
+       2.43 uVpp (R9). Open, in signoff/pending.
    * - R2
      - The output chopper swaps the chopped-side capacitance between n1_p
        and n1_n, so the first-stage gain after chopping was 150 to 1350 and
@@ -130,9 +130,9 @@ schematic at the typical corner unless the row says otherwise.
        from the plate parasitics restored to vcm while n1 rests about 20 mV
        above it. Six test copies are in the design notes. With nodes a
        trimmed onto vcm (R11) the floor is 0.90 uVpp at tt and 1.36 uVpp at
-       ff_hot. In the sign-off run of ``.ci/run`` at 9b9725e it is 0.87 uVpp
-       at tt, 0.89 to 0.92 at ss_cold and 1.36 to 1.37 at ff_hot (closed
-       without samples). A vcp sink gated by vcm had raised it to 2.24 uVpp
+       ff_hot. In the sign-off run of ``.ci/run`` at d03cbcc it is 2.00 to
+       2.05 uVpp at tt, 1.85 to 2.02 at ss_cold and 2.42 to 2.43 at ff_hot
+       (closed without samples), read at the simulator's own points. A vcp sink gated by vcm had raised it to 2.24 uVpp
        at ff_hot, and a shuffle level on vcm cost the gm_c tail its headroom
        (design notes). Open, listed with rejection.
    * - R10
@@ -145,9 +145,9 @@ schematic at the typical corner unless the row says otherwise.
        largest ripple_off_uvpp at each corner and fails below 40 dB or on a
        missing sample. ``make check`` runs it after sign-off. It gates CI
        while the rejection row is listed under the tool rule, and a figure
-       file that can't be read always fails. In ``.ci/run`` at 9b9725e it
-       picks sample 4 at tt, ss_cold and ff_hot, which gives 47.4, 47.0 and
-       45.7 dB.
+       file that can't be read always fails. In ``.ci/run`` at d03cbcc it
+       picks sample 4 at tt, ss_cold and ff_hot, which gives 38.0, 40.7 and
+       38.5 dB.
    * - R11
      - A passive switched-capacitor CMFB on n1 ties its leak to its time
        constant.
@@ -199,8 +199,9 @@ schematic at the typical corner unless the row says otherwise.
        375 s, and the whole run 23.2 minutes. In ``.ci/run`` at 4eac40d,
        alone on the machine, every closed run took 249 to 268 s (the model
        bench's closed runs 253 to 265 s), and the whole run 23.0 minutes
-       with the model bench. Closed, with the budget met only while CI has
-       the machine to itself.
+       with the model bench. In ``.ci/run`` at d03cbcc, on a slower machine,
+       the same decks took 512 to 713 s and the whole run 50.1 minutes.
+       Open, listed as closed_cpu_time.
    * - S1
      - A seed listed as a tool case whenever its loop-off ripple is below
        100 times the floor excuses exactly the seeds that miss 40 dB, the
@@ -209,9 +210,9 @@ schematic at the typical corner unless the row says otherwise.
      - The sample with the largest loop-off ripple at each corner is never
        listed as a tool case. Another may be, only with loop-off ripple
        below 150 uV and ripple on at most 1.5 uV.
-     - No seed is listed as a tool case. Five of the six misses of the
-       sign-off run at 9b9725e would qualify, but ff_hot sample 3 has 1.65
-       uVpp with reduction on, so the rejection row stands unmet.
+     - No seed is listed as a tool case. In the sign-off run at d03cbcc the
+       sample with the largest loop-off ripple misses 40 dB at tt and
+       ff_hot, so the rejection row stands unmet.
    * - S2
      - An output step couples through Cm1 into n1_n and shifts the common
        mode of n1 and Cs, which can starve gm_c at ff_hot for milliseconds.
@@ -220,9 +221,9 @@ schematic at the typical corner unless the row says otherwise.
      - The step bench (``signoff sim signoff/weyra.toml step``) steps the
        input by 10 mV after start-up and prints the ripple after the step and
        the frames until the n1 common mode stays within 10 mV of vcm. Ripple
-       after the step is 0.89, 0.90 and 1.43 uV at tt, ss_cold and ff_hot,
+       after the step is 2.08, 2.05 and 2.46 uV at tt, ss_cold and ff_hot,
        and the common mode is within 10 mV after 5, 8 and 5 frames
-       (extracted core, sign-off run of ``.ci/run`` at 9b9725e). Met.
+       (extracted core, sign-off run of ``.ci/run`` at d03cbcc). Met.
    * - S3
      - No closed run is assigned the extracted core, so the offset row could
        pass on the schematic alone.
@@ -231,3 +232,9 @@ schematic at the typical corner unless the row says otherwise.
      - closed.offset_uv is judged on the extracted weyra_gm1 and weyra_rrn
        over six samples at every corner in the sign-off run of ``.ci/run``
        at 9b9725e: 0.23 to 5.69 uV against 15 uV. Met.
+   * - S4
+     - Ripple read on a 100 ns grid missed glitches of a few nanoseconds.
+     - voids ripple and rejection figures
+     - Frame average at the simulator's own points.
+     - tcltest synchronous-4; figures from ``.ci/run`` at d03cbcc. Earlier
+       ripple figures used the grid.

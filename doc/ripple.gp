@@ -10,7 +10,8 @@ set output image
 
 set xrange [0:40]
 set xtics 5
-set yrange [-0.5:0.5]
+set yrange [-1.5:1.0]
+set ytics 0.5
 set grid
 unset key
 set style line 1 linecolor "#c0392b" linewidth 1.5

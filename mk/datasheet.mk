@@ -7,7 +7,7 @@ MAGICK ?= magick
 
 # the sign-off run whose spec/values.csv fills the characteristics and the rejection
 # plot. set it to the commit of the run in $(SIGNOFF_RUN) whenever that run is redone.
-DATASHEET_SIGNOFF := the sign-off run of .ci/run at 4eac40d
+DATASHEET_SIGNOFF := the sign-off run of .ci/run at d03cbcc
 
 DATASHEET_SOURCES := $(netlist_files) $(layout_cells:%=$(LAYOUT_DIR)/%.gds) $(SEQ_VVP) \
 	spice/weyra_core.spice spice/weyra.spice signoff/weyra.toml signoff/weyra.limits.toml
